@@ -5,9 +5,9 @@ JOBS ?= 8
 BUILD := build
 CONFIG := signoff/cradig.toml
 
-.PHONY: all setup corners gmid rtl test main signoff clean
+.PHONY: all setup corners gmid rtl layout test main signoff clean
 
-all: setup corners rtl
+all: setup corners rtl layout
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.done
@@ -37,6 +37,16 @@ rtl: $(BUILD)/rtl/cradig_seq.vvp
 $(BUILD)/rtl/cradig_seq.vvp: rtl/cradig_seq.sv rtl/cradig_seq_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/cradig_seq_cosim.sv rtl/cradig_seq.sv
+
+# LAYOUT
+# The drawn core, from its gdstk script, and its picture for the README.
+layout: $(BUILD)/gds/cradig_core.gds
+
+$(BUILD)/gds/cradig_core.gds: $(wildcard layout/*.py) netlist/cradig_switches.spice netlist/cradig_comparator.spice | setup
+	$(PYTHON) layout/core.py $@
+
+doc/core_layout.png: $(BUILD)/gds/cradig_core.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< cradig_core $@
 
 # TESTS
 test: all

@@ -2,6 +2,8 @@ CRADIG gain switch in the integrator loop
 
 * INCLUDE
 .include $ROOT/bench/photodiode.spice
+.include $ROOT/netlist/cradig_capbank.spice
+.include $ROOT/netlist/cradig_switches.spice
 
 * SUPPLIES
 vvdda vdda 0 {vdd}

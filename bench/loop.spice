@@ -1,36 +1,77 @@
 CRADIG loop gains: integrator broken at the OTA input (reset, high gain, low gain) and comparator preamplifier in auto-zero
 
+* INCLUDE
+.include $ROOT/netlist/cradig_core.spice
+.include $ROOT/netlist/cradig_comparator.spice
+.include $ROOT/bench/photodiode.spice
+
 * SUPPLIES
 .param vth_level=1.25 dm_v=1 dm_i=0 cm_v=0 cm_i=0
 vvdda vdda 0 {vdd}
 vpd pd 0 0
 * The copies share vref, so it is driven without series resistance to keep them from coupling.
 vref vref 0 0.75
+vcontrol_on on 0 {vdig}
+vcontrol_off off 0 0
 
 * DUT
-* One bias and OTA with the fixed part of its feedback network and loads. Each configuration
-* is built twice, one copy for the voltage injection and one for the current injection.
-.subckt integrator vref vinn vg vout vdda pd reset_gate
+* The channel's integrator with the loop broken between vg and the OTA input: its own bias,
+* OTA, core and loads. Each configuration is built twice, one copy for the voltage injection
+* and one for the current injection.
+.subckt integrator vref vinn vg vout vdda pd rst rld smp vth
 xbias vdda 0 pd nb pb ncas pcas cradig_bias
 xota vref vinn vout vdda 0 nb pb ncas pcas cradig_ota
-cphotodiode vg 0 0.5p
-cwire vg 0 0.1p $ estimated wire load of vg
-xfeedback vg vout sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
+xphotodiode vg 0 0 photodiode
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF dedicated load
-ccomparator vout 0 0.15p
-xreset vout reset_gate vg 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_load vout rld reset_load 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_cap reset_load 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+xsh vout col smp pd vdda 0 nb cradig_sh
+ccol col 0 2p
+cw_vg vg 0 20f $ estimated wire load, photodiode to core
+cw_vout vout 0 40f $ estimated wire load, OTA to core, load and S/H
 .ends integrator
 
-xreset_v vref vinn_reset_v vg_reset_v vout_reset_v vdda pd vdda integrator
-xreset_i vref vinn_reset_i vg_reset_i vout_reset_i vdda pd vdda integrator
-xhigh_v vref vinn_high_v vg_high_v vout_high_v vdda pd 0 integrator
-xhigh_i vref vinn_high_i vg_high_i vout_high_i vdda pd 0 integrator
-xhold_v vref vinn_hold_v vg_hold_v vout_hold_v vdda pd 0 integrator
-xhold_i vref vinn_hold_i vg_hold_i vout_hold_i vdda pd 0 integrator
-xlow_v vref vinn_low_v vg_low_v vout_low_v vdda pd 0 integrator
-xlow_i vref vinn_low_i vg_low_i vout_low_i vdda pd 0 integrator
-xlowhold_v vref vinn_lowhold_v vg_lowhold_v vout_lowhold_v vdda pd 0 integrator
-xlowhold_i vref vinn_lowhold_i vg_lowhold_i vout_lowhold_i vdda pd 0 integrator
+* Reset with the reset-only load, high gain, high gain with the hold, low gain, low gain with the hold
+xreset_v vref vinn_reset_v vg_reset_v vout_reset_v vdda pd on on off vth integrator
+xreset_i vref vinn_reset_i vg_reset_i vout_reset_i vdda pd on on off vth integrator
+xhigh_v vref vinn_high_v vg_high_v vout_high_v vdda pd off off off vth integrator
+xhigh_i vref vinn_high_i vg_high_i vout_high_i vdda pd off off off vth integrator
+xhold_v vref vinn_hold_v vg_hold_v vout_hold_v vdda pd off off on vth integrator
+xhold_i vref vinn_hold_i vg_hold_i vout_hold_i vdda pd off off on vth integrator
+xlow_v vref vinn_low_v vg_low_v vout_low_v vdda pd off off off vth integrator
+xlow_i vref vinn_low_i vg_low_i vout_low_i vdda pd off off off vth integrator
+xlowhold_v vref vinn_lowhold_v vg_lowhold_v vout_lowhold_v vdda pd off off on vth integrator
+xlowhold_i vref vinn_lowhold_i vg_lowhold_i vout_lowhold_i vdda pd off off on vth integrator
+vvth vth 0 {vth_level}
+
+* GAIN LATCH
+* At a DC operating point the gain latch is bistable, so each copy's latch is set by .nodeset
+* and checked below. ngspice drops nodesets when it falls back to gmin stepping, as it does with
+* the low-gain copies, so low_gain is also held for DC alone through 1e12 H from a rail.
+* The two nodes are named as the extracted core labels them in its top cell.
+vlatch_low latch_low 0 0
+vlatch_high latch_high 0 {vdd}
+.nodeset v(xreset_v.xcore.xswitches_low_gain)=0 v(xreset_v.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xreset_i.xcore.xswitches_low_gain)=0 v(xreset_i.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xhigh_v.xcore.xswitches_low_gain)=0 v(xhigh_v.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xhigh_i.xcore.xswitches_low_gain)=0 v(xhigh_i.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xhold_v.xcore.xswitches_low_gain)=0 v(xhold_v.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xhold_i.xcore.xswitches_low_gain)=0 v(xhold_i.xcore.xswitches_high_gain)={vdd}
+.nodeset v(xlow_v.xcore.xswitches_low_gain)={vdd} v(xlow_v.xcore.xswitches_high_gain)=0
+.nodeset v(xlow_i.xcore.xswitches_low_gain)={vdd} v(xlow_i.xcore.xswitches_high_gain)=0
+.nodeset v(xlowhold_v.xcore.xswitches_low_gain)={vdd} v(xlowhold_v.xcore.xswitches_high_gain)=0
+.nodeset v(xlowhold_i.xcore.xswitches_low_gain)={vdd} v(xlowhold_i.xcore.xswitches_high_gain)=0
+lhold_xreset_v latch_low xreset_v.xcore.xswitches_low_gain 1e12
+lhold_xreset_i latch_low xreset_i.xcore.xswitches_low_gain 1e12
+lhold_xhigh_v latch_low xhigh_v.xcore.xswitches_low_gain 1e12
+lhold_xhigh_i latch_low xhigh_i.xcore.xswitches_low_gain 1e12
+lhold_xhold_v latch_low xhold_v.xcore.xswitches_low_gain 1e12
+lhold_xhold_i latch_low xhold_i.xcore.xswitches_low_gain 1e12
+lhold_xlow_v latch_high xlow_v.xcore.xswitches_low_gain 1e12
+lhold_xlow_i latch_high xlow_i.xcore.xswitches_low_gain 1e12
+lhold_xlowhold_v latch_high xlowhold_v.xcore.xswitches_low_gain 1e12
+lhold_xlowhold_i latch_high xlowhold_i.xcore.xswitches_low_gain 1e12
 
 * STIMULUS
 vprobe_reset_v vinn_reset_v vg_reset_v dc 0 ac 1
@@ -68,39 +109,8 @@ ldc_lowhold_v dc_lowhold_v vg_lowhold_v 1e12
 vdc_lowhold_i vout_lowhold_i dc_lowhold_i 0.5
 ldc_lowhold_i dc_lowhold_i vg_lowhold_i 1e12
 
-* LOADS
-* Reset-only load
-xreset_load_v vout_reset_v 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-xreset_load_i vout_reset_i 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-
-* Hold capacitor while smp is high
-xhold_hold_v vout_hold_v 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xhold_hold_i vout_hold_i 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xhold_lowhold_v vout_lowhold_v 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xhold_lowhold_i vout_lowhold_i 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* Low-gain bank, 31 units as one MiM of the same area, through S1 and the S2 transmission gate
-xs1_low_v vg_low_v vdda plate_a_low_v 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank_low_v plate_a_low_v plate_b_low_v sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xs2n_low_v vout_low_v vdda plate_b_low_v 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p_low_v vout_low_v 0 plate_b_low_v vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1_low_i vg_low_i vdda plate_a_low_i 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank_low_i plate_a_low_i plate_b_low_i sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xs2n_low_i vout_low_i vdda plate_b_low_i 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p_low_i vout_low_i 0 plate_b_low_i vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1_lowhold_v vg_lowhold_v vdda plate_a_lowhold_v 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank_lowhold_v plate_a_lowhold_v plate_b_lowhold_v sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xs2n_lowhold_v vout_lowhold_v vdda plate_b_lowhold_v 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p_lowhold_v vout_lowhold_v 0 plate_b_lowhold_v vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1_lowhold_i vg_lowhold_i vdda plate_a_lowhold_i 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank_lowhold_i plate_a_lowhold_i plate_b_lowhold_i sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xs2n_lowhold_i vout_lowhold_i vdda plate_b_lowhold_i 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p_lowhold_i vout_lowhold_i 0 plate_b_lowhold_i vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 * PREAMPLIFIER SUPPLIES
-vbias bias_supply 0 {vdd}
-ibias bias_supply nb 1u
-xmb nb nb 0 vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_preamp vdda 0 pd nb pb_preamp ncas_preamp pcas_preamp cradig_bias
 
 * PREAMPLIFIER STIMULUS
 vlow low 0 0
@@ -142,6 +152,72 @@ ccmp_open cmp_open 0 5f
 * MEASURES
 * Loop gain from the two injections (Tian): T = (Tv Ti - 1)/(Tv + Ti + 2).
 .control
+op
+let rail = v(vdda)
+* Each copy's latch must sit at its rails, low_gain high only in the low-gain copies.
+let latch_errors = 0
+let low_gain = v(xreset_v.xcore.xswitches_low_gain)
+let high_gain = v(xreset_v.xcore.xswitches_high_gain)
+echo "xreset_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xreset_i.xcore.xswitches_low_gain)
+let high_gain = v(xreset_i.xcore.xswitches_high_gain)
+echo "xreset_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xhigh_v.xcore.xswitches_low_gain)
+let high_gain = v(xhigh_v.xcore.xswitches_high_gain)
+echo "xhigh_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xhigh_i.xcore.xswitches_low_gain)
+let high_gain = v(xhigh_i.xcore.xswitches_high_gain)
+echo "xhigh_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xhold_v.xcore.xswitches_low_gain)
+let high_gain = v(xhold_v.xcore.xswitches_high_gain)
+echo "xhold_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xhold_i.xcore.xswitches_low_gain)
+let high_gain = v(xhold_i.xcore.xswitches_high_gain)
+echo "xhold_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if high_gain < 0.9*rail | low_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xlow_v.xcore.xswitches_low_gain)
+let high_gain = v(xlow_v.xcore.xswitches_high_gain)
+echo "xlow_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if low_gain < 0.9*rail | high_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xlow_i.xcore.xswitches_low_gain)
+let high_gain = v(xlow_i.xcore.xswitches_high_gain)
+echo "xlow_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if low_gain < 0.9*rail | high_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xlowhold_v.xcore.xswitches_low_gain)
+let high_gain = v(xlowhold_v.xcore.xswitches_high_gain)
+echo "xlowhold_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if low_gain < 0.9*rail | high_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+let low_gain = v(xlowhold_i.xcore.xswitches_low_gain)
+let high_gain = v(xlowhold_i.xcore.xswitches_high_gain)
+echo "xlowhold_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
+if low_gain < 0.9*rail | high_gain > 0.1*rail
+  let latch_errors = latch_errors + 1
+end
+echo "latch_errors = $&latch_errors"
+
 ac dec 40 10 1e10
 
 foreach name reset high hold low lowhold

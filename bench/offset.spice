@@ -4,12 +4,13 @@ CRADIG comparator offset after auto-zero
 * Ramp of 0.1 mV a strobe within 2 mV of vth, 0.5 mV a strobe out to 6 mV
 .param ramp_start=3u fine_start={ramp_start+2u} fine_end={fine_start+10u} ramp_end={fine_end+2u}
 
+* INCLUDE
+.include $ROOT/netlist/cradig_core.spice
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vbias bias_supply 0 {vdd}
-ibias bias_supply nb 1u
-xmb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias vdda vssa pd nb pb ncas pcas cradig_bias
 
 * STIMULUS
 * Sequencer outputs follow the rising clk edge by 0.5 ns, as from a flip-flop.
@@ -26,21 +27,28 @@ vvin vin_source 0 pwl(0 {vref_level} 2u {vref_level} {ramp_start} {vth_level-6m}
 rvin vin_source vin 1k
 vvth vth_source 0 {vth_level}
 rvth vth_source vth 1k
+* The OTA holds the summing node at vref and the reset switch stays open.
+vvref vref 0 {vref_level}
+rvg vref vg 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
 
 * DUT
-xdut vin vth clk az win pd cmp vdda vssa nb cradig_comparator
+* The whole core, so that the comparator's decision reaches latched_gain through its own
+* wiring and the gain latch.
+xdut vg vin vref vth clk rst az win pd latched_gain vdda vssa nb cradig_core
 
 * LOADS
-ccmp cmp 0 5f
+cgain latched_gain 0 5f
 
 * CONTROL
 .csparam ramp_start={ramp_start}
 .tran 5n {ramp_end+0.2u}
 .control
-save v(vin) v(vth) v(cmp)
+save v(vin) v(vth) v(latched_gain)
 run
-* The output latch starts in either state and is cleared by az.
-meas tran set_time when v(cmp)=0.85 rise=1 from=1.6u
+* The latches start in either state and are cleared by az.
+meas tran set_time when v(latched_gain)=0.85 rise=1 from=1.6u
 let strobe_time = 125n + 250n*floor((set_time - 125n)/250n)
 meas tran vin_strobe find v(vin) at=$&strobe_time
 meas tran vth_strobe find v(vth) at=$&strobe_time

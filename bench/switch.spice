@@ -21,6 +21,7 @@ vvout vout 0 0.75
 iprobe 0 pb 1u
 
 * DUT
+.include $ROOT/netlist/cradig_switches.spice
 xswitches vg vout vref pa pb cmp rst az win pd latched_gain vdda 0 cradig_switches
 
 * CONTROL

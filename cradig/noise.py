@@ -7,6 +7,7 @@ this is an estimate from small-signal noise, and is labelled so wherever it is q
 import math
 import re
 import sys
+from pathlib import Path
 
 from . import runner
 
@@ -19,22 +20,40 @@ LOW_FREQUENCY = 1e3                  # noise slower than 50 frames is left to th
 
 COMMON = """.include {header}
 .include {netlist}
+.include {root}/bench/photodiode.spice
 vvdda vdda 0 {{vdd}}
 vpd pd 0 0
 vvref vref 0 dc 0.75 ac 1
+vvth vth 0 1.25
 xbias vdda 0 pd nb pb ncas pcas cradig_bias
 xota vref vg vout vdda 0 nb pb ncas pcas cradig_ota
-cinput vg 0 {input_capacitance}
-xfeedback vg vout sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
+xphotodiode vg 0 0 photodiode
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-ccomparator vout 0 0.15p
+xreset_load vout rld reset_load 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_cap reset_load 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+xsh vout col 0 pd vdda 0 nb cradig_sh
+ccol col 0 2p
+cw_vg vg 0 20f
+cw_vout vout 0 40f
+.nodeset v({low_gain})=0 v({high_gain})={{vdd}}
+vlatch latch_low 0 0
+lhold latch_low {low_gain} 1e12
 """
 
-RESET = """* CRADIG noise in reset
+# The gain latch is bistable at a DC operating point, so it is set by .nodeset and its two
+# nodes are written out for the check in latch(). ngspice drops nodesets when it falls back to
+# gmin stepping, so low_gain is also held for DC alone through 1e12 H.
+LATCH = """op
+print v({low_gain}) v({high_gain}) > latch.txt
+"""
+
+RESET = """* CRADIG noise in reset, high gain, reset-only load connected
 {common}
-xreset vg vdda vout 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xresetload vout 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+vrst rst 0 {{vdd}}
+vrld rld 0 {{vdd}}
 .control
+{latch}
 noise v(vg) vvref dec 20 {low} 10G
 setplot noise2
 print onoise_total > noise.txt
@@ -42,16 +61,28 @@ print onoise_total > noise.txt
 .end
 """
 
+# While integrating, the loop is closed for DC only, through 1e12 H, with vout 0.5 V above vg.
 INTEGRATION = """* CRADIG noise in integration, high gain
 {common}
-rdc vg vout 1T
+vrst rst 0 0
+vrld rld 0 0
+vdc vout dc 0.5
+ldc dc vg 1e12
 .control
+{latch}
 noise v(vout) vvref dec 20 {low} 10G
 setplot noise2
 print onoise_total > noise.txt
 .endc
 .end
 """
+
+
+
+def latch_nodes(netlist):
+    """The gain latch's nodes: flat names in an extracted core, which labels them, else hierarchical."""
+    separator = "_" if "xswitches_low_gain" in Path(netlist).read_text() else "."
+    return tuple(f"xcore.xswitches{separator}{name}" for name in ("low_gain", "high_gain"))
 
 
 class NoiseError(Exception):
@@ -69,6 +100,21 @@ def total(path):
     return value
 
 
+def latch(path, vdd):
+    """The gain latch's two nodes from an operating point, and whether both sit at high gain."""
+    text = path.read_text()
+    values = {}
+    for name in ("low_gain", "high_gain"):
+        found = re.search(rf"^v\([^)]*[._]{name}\)\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise NoiseError(f"{path} holds no {name}")
+        values[name] = float(found[1])
+        if not math.isfinite(values[name]):
+            raise NoiseError(f"{path}: {name} is {values[name]}")
+    held = values["low_gain"] < 0.1 * vdd and values["high_gain"] > 0.9 * vdd
+    return values, held
+
+
 def electrons(reset_volts, integration_volts, temp):
     """Input-referred charge noise in electrons rms: reset sample, integration and hold kT/C."""
     kelvin = temp + 273.15
@@ -83,10 +129,23 @@ def electrons(reset_volts, integration_volts, temp):
 
 def main():
     setting = runner.settings()
-    common = COMMON.format(header=setting["header"], netlist=setting["netlist"], input_capacitance=INPUT_CAPACITANCE)
-    jobs = [(setting["folder"] / name, deck.format(common=common, low=LOW_FREQUENCY), "noise.txt")
+    low_gain, high_gain = latch_nodes(setting["netlist"])
+    common = COMMON.format(header=setting["header"], netlist=setting["netlist"], root=runner.ROOT,
+                           low_gain=low_gain, high_gain=high_gain)
+    control = LATCH.format(low_gain=low_gain, high_gain=high_gain)
+    jobs = [(setting["folder"] / name, deck.format(common=common, latch=control, low=LOW_FREQUENCY), "noise.txt")
             for name, deck in (("reset", RESET), ("integration", INTEGRATION))]
     reset, integration = (total(path) for path in runner.run_all(jobs, workers=2))
+    errors = 0
+    for name in ("reset", "integration"):
+        values, held = latch(setting["folder"] / name / "latch.txt", setting["vdd"])
+        print(f"{name}_latch_low_gain_v = {values['low_gain']:.4g}")
+        print(f"{name}_latch_high_gain_v = {values['high_gain']:.4g}")
+        errors += not held
+    print(f"latch_errors = {errors}")
+    if errors:
+        print("error: noise: the gain latch is not at high gain at the operating point")
+        return 1
     print(f"reset_vg_uv_rms = {reset * 1e6:.5g}")
     print(f"integration_vout_uv_rms = {integration * 1e6:.5g}")
     for key, value in electrons(reset, integration, setting["temp"]).items():

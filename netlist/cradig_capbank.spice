@@ -1,5 +1,6 @@
 .subckt cradig_capbank vg vout pa pb vssa
 * FEEDBACK UNIT
+* At the centre of a 9 x 7 array whose outer ring and three inner sites are dummies.
 xcf vg vout sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 125 fF, 62 fC over the 0.5 V threshold step
 
 * BANK UNITS
@@ -35,8 +36,9 @@ xcb29 pa pb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcb30 pa pb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcb31 pa pb sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
-* DUMMY RING
-* The 8 x 4 array of active units is ringed by 28 dummies, so every active unit sees the same neighbours.
+* DUMMIES
+* The ring of 28 gives every active unit the same neighbours, and the 3 inner ones
+* put the bank's centroid exactly on the feedback unit.
 xcd1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -65,16 +67,7 @@ xcd25 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd26 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd27 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcd28 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-
-* BOTTOM-PLATE PARASITICS
-* The met3 bottom plate of a unit sees about 1.5 fF to substrate, area and fringe together.
-cbp_vout vout vssa 1.5f $ estimated, feedback unit bottom plate
-cbp_pb pb vssa 46f $ estimated, 31 bank bottom plates
-
-* WIRING
-cw_vg vg vssa 5f $ estimated wire load, feedback top plate to the switches
-cw_vout vout vssa 5f $ estimated wire load
-cw_pa pa vssa 15f $ estimated wire load, met4 straps over the bank
-cw_pb pb vssa 10f $ estimated wire load
-cw_couple vg vout 0.37f $ estimated wire load, direct vg to vout coupling
+xcd29 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcd30 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcd31 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 .ends

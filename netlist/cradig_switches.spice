@@ -99,7 +99,4 @@ xs34drivep s34_gate ref_on_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=
 * OUTPUT
 xgainoutn latched_gain high_gain vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgainoutp latched_gain high_gain vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* WIRING
-cw_s34 s34_gate vssa 3f $ estimated wire load, S3 and S4 gates on both sides of the bank
 .ends

@@ -4,8 +4,13 @@
 
 module cradig_seq_cosim (
   input  logic [4:0] inputs,   // clk rst_n pd_req start latched_gain
-  output logic [8:0] outputs   // pd rst rld az win smp gain valid ready
+  output logic [8:0] outputs   // pd_n rst rld az win smp gain valid ready
 );
+
+  logic pd;
+
+  // pd leaves inverted, so the outputs' all-zero state before the first event is power-down
+  assign outputs[8] = !pd;
 
   cradig_seq sequencer (
     .clk          (inputs[4]),
@@ -13,7 +18,7 @@ module cradig_seq_cosim (
     .pd_req       (inputs[2]),
     .start        (inputs[1]),
     .latched_gain (inputs[0]),
-    .pd           (outputs[8]),
+    .pd           (pd),
     .rst          (outputs[7]),
     .rld          (outputs[6]),
     .az           (outputs[5]),

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -28,3 +29,36 @@ def test_missing_or_bad_total_fails(tmp_path):
         noise.total(path)
     path.write_text("onoise_total = 1.5e-04\n")
     assert noise.total(path) == pytest.approx(1.5e-4)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_latch_at_high_gain_is_held():
+    values, held = noise.latch(CASES / "latch_high_gain.txt", 1.8)
+    assert held
+    assert values["high_gain"] == pytest.approx(1.8, abs=1e-6)
+    assert abs(values["low_gain"]) < 1e-9
+
+
+def test_latch_at_low_gain_or_between_rails_is_not_held():
+    assert not noise.latch(CASES / "latch_low_gain.txt", 1.8)[1]
+    values, held = noise.latch(CASES / "latch_metastable.txt", 1.8)
+    assert not held
+    assert values["low_gain"] == pytest.approx(0.7498744)
+
+
+def test_latch_with_a_missing_or_garbled_node_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.latch(CASES / "latch_one_node.txt", 1.8)
+    with pytest.raises(noise.NoiseError):
+        noise.latch(CASES / "latch_nan.txt", 1.8)
+
+
+def test_latch_nodes_follow_the_netlist(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt cradig_core vg\nX1 xswitches_low_gain xswitches_high_gain vssa vssa nfet\n.ends\n")
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".subckt cradig_core vg\nxswitches vg cradig_switches\n.ends\n")
+    assert noise.latch_nodes(flat) == ("xcore.xswitches_low_gain", "xcore.xswitches_high_gain")
+    assert noise.latch_nodes(nested) == ("xcore.xswitches.low_gain", "xcore.xswitches.high_gain")

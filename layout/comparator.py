@@ -1,0 +1,271 @@
+import math
+import os
+
+import gdstk
+
+import mim
+import rows
+from rows import MET1, MET2, MET3, rect, snap
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+NETLIST = os.path.join(HERE, "..", "netlist", "cradig_comparator.spice")
+CELL = "cradig_comparator"
+
+MET4 = (71, 20)
+VIA3 = (70, 44)
+
+# FLOORPLAN
+# The preamp, the offset caps and the latch are mirrored about x = AXIS.
+CAP = 8.5
+CAP_WEST = 4.0        # xc1 capm edge, 1.34 from the az_d column
+CAP_GAP = 2.0
+AXIS = CAP_WEST + CAP + CAP_GAP / 2
+CAP_CLEAR = 1.5       # unrelated met3 below a capm (capm.11 is 1.34 in Magic)
+PLATE_STRAP = 1.45    # bottom-plate extension north of each cap
+ROW_GAP = 0.5
+EAST = 24.8
+
+# ROW CONTENTS
+# Instance names from the netlist, west to east. A leading "~" swaps source and
+# drain, and "/2" draws one of two equal fingers.
+INPUT_ROW = [
+    "ptap", "xm1", "xm3", "xm5", "xm7", "xm9", "xm15", "xm16", "xm19",
+    "ntap", "xm2", "xm4", "xm6", "xm8", "xm10", "xm17", "xm18", "xm20",
+]
+DELAY_ROW = [
+    "ptap", "xm11", "xm13", "xm21", "xm22",
+    "ntap", "xm12", "xm14", "xm23", "xm24",
+]
+OUTPUT_ROW = [
+    "ptap", "xm56", "xm57", "xm61", "xm62", "xm63", "xm64",
+    "ntap", "xm54", "xm55", "xm58", "xm59", "xm60", "xm65",
+]
+LATCH_NMOS_ROW = [
+    "xm50", "xm48", "xm46", "xm44", "ptap", "~xm45", "~xm47", "~xm49", "~xm52",
+]
+LATCH_PMOS_ROW = [
+    "xm51", "~xm42", "~xm40", "~xm39/2", "ntap", "xm39/2", "xm41", "xm43", "~xm53",
+]
+BIAS_ROW = ["xm33", "xm34", "ptap"]
+LOAD_ROW = ["xm36", "~xm35/2", "ntap", "xm35/2", "~xm37"]
+PULLUP_ROW = ["ntap", "xm38"]
+# Common centroid: xm31 takes the outer fingers and xm32 the inner ones. Each
+# output strip faces the other output, and the taps keep the auto-zero switches
+# away from the outer fingers.
+PAIR_ROW = ["xm29", "ptap", "xm31/2", "~xm32/2", "xm32/2", "~xm31/2", "ptap", "~xm30"]
+INPUT_SWITCH_ROW = ["ptap", "xm25", "xm27", "ntap", "xm26", "xm28"]
+
+BODY = {"ptap": "vssa", "ntap": "vdda"}
+
+# LANES
+# Mirrored channels list their tracks from the devices outwards, nested about one
+# common net in the middle, so that each net and its mirror have mirror neighbours.
+LATCH_NMOS_LANES = ["vssa", "set_n", "node_set", "set", "strobe_n", "reset", "node_reset", "reset_n"]
+LATCH_PMOS_LANES = ["vdda", "latch_tail", "set_n", "node_set", "set", "out_in", "strobe_n", "out_ref",
+                    "reset", "node_reset", "reset_n"]
+LOAD_LANES = ["mirror", "pd_n", "nb", "vssa", "out_in", "tail", "out_ref", "vdda"]
+MIRROR_NETS = [("gate_in", "gate_ref"), ("out_in", "out_ref"), ("set", "reset"),
+               ("node_set", "node_reset"), ("set_n", "reset_n")]
+PAIR_LANES = ["az_p", "vssa", "out_in", "gate_in", "tail", "gate_ref", "out_ref"]
+
+# COLUMNS
+# A met3 column (net, x, edge) joins every track of its net and runs on to the
+# south or north edge for a pin. Mirror nets sit at equal distances from the axis.
+SOUTH_PINS = {"vssa": 0.25, "vdda": 1.15, "az": 3.9, "pd": 4.8, "win": 5.7, "clk": 6.6,
+              "nb": 7.5, "vth": 24.55}
+COLUMNS = [(net, x, "south") for net, x in SOUTH_PINS.items()] + [
+    ("az_dn", 1.8, None),
+    ("az_d", 2.43, None),
+    ("az_p", 3.06, None),
+    ("pd_p", 8.3, None),
+    ("clear_n", 9.0, None),
+    ("pd_n", 21.0, None),
+    ("strobe_n", AXIS, None),
+    ("tail", AXIS, None),
+    ("set", AXIS - 0.7, None),
+    ("reset", AXIS + 0.7, None),
+    ("node_set", AXIS - 1.4, None),
+    ("node_reset", AXIS + 1.4, None),
+    ("set_n", AXIS - 2.1, None),
+    ("reset_n", AXIS + 2.1, None),
+    ("out_in", AXIS - 2.8, None),
+    ("out_ref", AXIS + 2.8, None),
+    ("vin", 6.0, "north"),
+]
+PINS = {}
+
+
+def entries(names, devices):
+    result = []
+    for name in names:
+        if name in BODY:
+            result.append((name, BODY[name]))
+            continue
+        swap = name.startswith("~")
+        name, _, fingers = name.lstrip("~").partition("/")
+        model, w, l, drain, gate, source = devices[name]
+        w = snap(w / int(fingers or 1))
+        if swap:
+            drain, source = source, drain
+        result.append((model, w, l, drain, gate, source))
+    return result
+
+
+def width(row_entries):
+    scratch = rows.row(gdstk.Cell("scratch"), 0, 0, row_entries)
+    x0, _, x1, _ = scratch.box()
+    return x1 - x0
+
+
+def mirror(x):
+    return snap(2 * AXIS - x)
+
+
+def above(row):
+    return rows.channel_edge(row) + ROW_GAP + 0.535
+
+
+def channel(cell, row, symmetric=(), extra=None, order=None):
+    """Tracks that reach their columns and, for symmetric nets, the mirror of every terminal."""
+    assert order is None or sorted(order) == sorted(row.nets()), row.nets()
+    reach = {}
+    for net in row.nets():
+        xs = [x for name, x, _ in COLUMNS if name == net]
+        if symmetric == "all" or net in symmetric:
+            xs += [mirror(terminal.x) for terminal in row.terminals(net)]
+        xs += (extra or {}).get(net, [])
+        reach[net] = xs
+    tracks = rows.tracks(cell, row, nets=order, extra=reach, pack=order is None)
+
+    # Stubs to the lower lane of a mirror pair run on up to the other lane, so
+    # both nets cross the same tracks.
+    for pair in MIRROR_NETS:
+        if symmetric and all(net in tracks for net in pair):
+            low, high = sorted(pair, key=lambda net: tracks[net][0])
+            for terminal in row.terminals(low):
+                rect(cell, MET1, terminal.x - rows.STRIP / 2, tracks[low][0],
+                     terminal.x + rows.STRIP / 2, tracks[high][0] + 0.16)
+    return tracks
+
+
+def top_plate_drop(cell, x, y, low, strap_bottom):
+    """Top-plate met4 down to a met2 track at (x, y) through via3 and via2.
+
+    Both drops reach down to the lower gate track, so they cross the same tracks.
+    """
+    rows.via2(cell, x, y)
+    rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET4, x - 0.5, low - 0.25, x + 0.5, strap_bottom + 0.1)
+
+
+def draw(lib):
+    devices = rows.read_netlist(NETLIST)
+    cell = lib.new_cell(CELL)
+    placed = []
+
+    # LOGIC
+    # Each row is NMOS then PMOS with one met2 track a net on its north side.
+    y = 0.6
+    for names in (INPUT_ROW, DELAY_ROW, OUTPUT_ROW):
+        row = rows.row(cell, 0.75, y, entries(names, devices))
+        channel(cell, row, extra={"cmp": [EAST - 0.25]})
+        placed.append(row)
+        y = above(row)
+
+    # LATCH
+    for names, lanes in ((LATCH_NMOS_ROW, LATCH_NMOS_LANES), (LATCH_PMOS_ROW, LATCH_PMOS_LANES)):
+        row_entries = entries(names, devices)
+        row = rows.row(cell, AXIS - width(row_entries) / 2, y, row_entries)
+        channel(cell, row, symmetric="all", order=lanes)
+        placed.append(row)
+        y = above(row)
+
+    # PREAMP LOADS AND BIAS
+    # The pull-up sits in its own well, so xm36 and xm37 see equal well edges.
+    load_entries = entries(LOAD_ROW, devices)
+    loads = rows.row(cell, AXIS - width(load_entries) / 2, y, load_entries)
+    x0, _, x1, _ = loads.box()
+    bias_entries = entries(BIAS_ROW, devices)
+    bias = rows.row(cell, x0 - rows.WELL_GAP - width(bias_entries), y, bias_entries)
+    pullup = rows.row(cell, x1 + 0.18 + 1.27 + 0.18, y, entries(PULLUP_ROW, devices))  # n-well spacing
+    row = rows.Row(bias.devices + loads.devices + pullup.devices, "north")
+    channel(cell, row, symmetric=("out_in", "out_ref"), order=LOAD_LANES,
+            extra={"tail": [mirror(x) for net, x, _ in COLUMNS if net == "out_in"]})
+    placed.append(row)
+    y = above(row)
+
+    # PREAMP PAIR AND AUTO-ZERO SWITCHES
+    xc1_strap = snap(CAP_WEST + CAP - mim.INSET - mim.STRAP_WIDTH / 2)
+    xc2_strap = mirror(xc1_strap)
+    pair_entries = entries(PAIR_ROW, devices)
+    pair = rows.row(cell, AXIS - width(pair_entries) / 2, y, pair_entries)
+    gates = [xc1_strap, xc2_strap]
+    channel(cell, pair, symmetric="all", extra={"gate_in": gates, "gate_ref": gates}, order=PAIR_LANES)
+    placed.append(pair)
+
+    # OFFSET STORAGE
+    # xc1 is the mirror image of xc2, so both top-plate straps face the axis.
+    unit = mim.mim_unit(lib, CAP, CAP)
+    cap_y = snap(rows.channel_edge(pair) + CAP_CLEAR)
+    cell.add(gdstk.Reference(unit, (CAP_WEST + CAP, cap_y), rotation=math.pi, x_reflection=True))
+    cell.add(gdstk.Reference(unit, (mirror(CAP_WEST + CAP), cap_y)))
+    strap_bottom = cap_y - mim.ENCLOSURE - mim.STRAP_REACH
+    low = min(pair.tracks["gate_in"][0], pair.tracks["gate_ref"][0])
+    top_plate_drop(cell, xc1_strap, pair.tracks["gate_in"][0], low, strap_bottom)
+    top_plate_drop(cell, xc2_strap, pair.tracks["gate_ref"][0], low, strap_bottom)
+    plate_top = cap_y + CAP + mim.ENCLOSURE
+    strap_top = plate_top + PLATE_STRAP
+    for west in (CAP_WEST, mirror(CAP_WEST + CAP)):
+        rect(cell, MET3, west - mim.ENCLOSURE, plate_top - 0.1, west + CAP + mim.ENCLOSURE, strap_top)
+
+    # INPUT SWITCHES
+    # Gate pads face south, so the plate and vth tracks lie just north of the caps.
+    plate_x = snap(CAP_WEST + CAP / 2)
+    strap_columns = {"plate": [plate_x], "vth": [mirror(plate_x)]}
+    switch_entries = entries(INPUT_SWITCH_ROW, devices)
+    trial = rows.row(gdstk.Cell("scratch"), 0, 0, switch_entries, side="south")
+    channel(gdstk.Cell("scratch"), trial, extra=strap_columns)
+    depth = -rows.channel_edge(trial)
+    switches = rows.row(cell, CAP_WEST + 0.5, snap(strap_top + 0.5 + depth), switch_entries, side="south")
+    channel(cell, switches, extra=strap_columns)
+    placed.append(switches)
+    for net, (x,) in strap_columns.items():
+        rows.column(cell, x, [switches.tracks[net][0]], reach=strap_top - 0.5)
+
+    # COLUMNS AND PINS
+    north = snap(cell.bounding_box()[1][1] + 0.3)
+    partner = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
+    for net, x, edge in COLUMNS:
+        ys = [row.tracks[net][0] for row in placed if net in row.tracks]
+        if net in partner:
+            # A mirror pair's columns run equally far, as their stubs do.
+            span = ys + [row.tracks[partner[net]][0] for row in placed if partner[net] in row.tracks]
+            rect(cell, MET3, x - rows.COLUMN / 2, min(span) - 0.165, x + rows.COLUMN / 2, max(span) + 0.165)
+        reach = {"south": 0, "north": north}.get(edge)
+        rows.column(cell, x, ys, reach=reach)
+    for net, x in SOUTH_PINS.items():
+        PINS[net] = rows.pin(cell, MET3, net, x - 0.25, 0, x + 0.25, 0.5)
+    vin_x = next(x for net, x, _ in COLUMNS if net == "vin")
+    PINS["vin"] = rows.pin(cell, MET3, "vin", vin_x - 0.25, north - 0.5, vin_x + 0.25, north)
+    cmp_y = next(row.tracks["cmp"][0] for row in placed if "cmp" in row.tracks)
+    PINS["cmp"] = rows.pin(cell, MET2, "cmp", EAST - 0.5, cmp_y - 0.25, EAST, cmp_y + 0.25)
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    assert abs(x0) < 1e-6 and abs(y0) < 1e-6 and abs(x1 - EAST) < 1e-6, cell.bounding_box()
+    return cell
+
+
+def pins(cell):
+    return dict(PINS)
+
+
+if __name__ == "__main__":
+    lib = gdstk.Library()
+    cell = draw(lib)
+    os.makedirs("build/scratch/comparator", exist_ok=True)
+    lib.write_gds("build/scratch/comparator/%s.gds" % CELL)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print("%s %.2f x %.2f um" % (CELL, x1 - x0, y1 - y0))
+    for port, (layer, datatype, box) in PINS.items():
+        print("%-6s %d/%d %s" % (port, layer, datatype, box))
