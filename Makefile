@@ -5,7 +5,7 @@ JOBS ?= 8
 BUILD := build
 CONFIG := signoff/cradig.toml
 
-.PHONY: all setup corners gmid rtl layout test main signoff clean
+.PHONY: all setup corners gmid rtl layout test main signoff crossings clean
 
 all: setup corners rtl layout
 
@@ -57,6 +57,11 @@ test: all
 main: all
 	signoff sim $(CONFIG) frame --corner tt
 	$(PYTHON) tools/plot_frame.py $(BUILD)/signoff/cradig.sim.frame/spec/frame/tt/frame.txt doc/frame_tt.png
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the ranges, outside CI.
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 # SIGN-OFF
 signoff: all

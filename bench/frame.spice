@@ -5,7 +5,6 @@ CRADIG whole channel from power-down, dark and lit frames at each gain
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
 .include $ROOT/netlist/cradig_channel.spice
-.include $ROOT/netlist/cradig_core.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/supplies.spice
 .include $ROOT/bench/sequencer.spice

@@ -5,7 +5,6 @@ CRADIG full scale at each gain from single frames
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
 .include $ROOT/netlist/cradig_channel.spice
-.include $ROOT/netlist/cradig_core.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/supplies.spice
 .include $ROOT/bench/frame_controls.spice

@@ -1,7 +1,6 @@
 CRADIG loop gains: integrator broken at the OTA input (reset, high gain, low gain) and comparator preamplifier in auto-zero
 
 * INCLUDE
-.include $ROOT/netlist/cradig_core.spice
 .include $ROOT/netlist/cradig_comparator.spice
 .include $ROOT/bench/photodiode.spice
 

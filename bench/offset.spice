@@ -4,9 +4,6 @@ CRADIG comparator offset after auto-zero
 * Ramp of 0.1 mV a strobe within 2 mV of vth, 0.5 mV a strobe out to 6 mV
 .param ramp_start=3u fine_start={ramp_start+2u} fine_end={fine_start+10u} ramp_end={fine_end+2u}
 
-* INCLUDE
-.include $ROOT/netlist/cradig_core.spice
-
 * SUPPLIES
 vdda vdda 0 {vdd}
 vssa vssa 0 0

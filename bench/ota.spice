@@ -34,7 +34,7 @@ set supply_ua = "$&supply"
 set a0_min = 1000
 set ugb_min = 1e12
 set valid = 1
-foreach level 0.75 1.0 1.30
+foreach level 0.75 1.0 1.25 1.30
   alter vtarget dc=$level
   op
   let error = abs(v(out) - $level)

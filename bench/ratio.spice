@@ -6,7 +6,6 @@ CRADIG low-to-high gain ratio from charge packets
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
 .include $ROOT/netlist/cradig_channel.spice
-.include $ROOT/netlist/cradig_core.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/supplies.spice
 

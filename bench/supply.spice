@@ -4,7 +4,6 @@ CRADIG analog supply current in power-down with clk running, and over a frame
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
 .include $ROOT/netlist/cradig_channel.spice
-.include $ROOT/netlist/cradig_core.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/supplies.spice
 .include $ROOT/bench/sequencer.spice

@@ -83,7 +83,6 @@ DECK = """* CRADIG transfer frame {name}
 .include {netlist}
 .include {root}/netlist/cradig.spice
 .include {root}/netlist/cradig_channel.spice
-.include {root}/netlist/cradig_core.spice
 .include {root}/bench/photodiode.spice
 .include {root}/bench/supplies.spice
 .include {root}/bench/frame_controls.spice

@@ -113,3 +113,82 @@ Second review
        point ending just below the threshold, one crossing after the window closes and one
        crossing at the last strobe. The highest high-gain point is the INL endpoint.
      - Rows transfer_error and hg_inl at every corner.
+
+Review of the drawn core
+------------------------
+
+The plan for the drawn core, the model and the column was read against the landed netlists
+and benches. The cases below that touch the core are closed by the drawn core and its benches.
+R14 and R15 belong to the model and the column, which are not built yet (listed in
+signoff/pending). R18 to R20 were found in the benches of the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - Once a cell has a layout, benches simulate its extraction, so a fault planted in the
+       netlist of a drawn cell changes nothing that is simulated and is never caught.
+     - Circuit faults go into cells that stay schematic. A slip inside the core is a layout
+       fault that rebuilds the GDS.
+     - Faults sample_switch_standard_pmos (S/H, caught by sample_switch_ron at slow) and
+       bank_unit_unstrapped (layout, caught by core_gain_ratio), both in ``signoff run``.
+   * - R14
+     - serious
+     - Raw held samples differ from a model by the reset switch's injection, 3 to 6 mV at
+       vout.
+     - Model and transistors each subtract their own dark frame.
+     - Model bench, not built yet (listed).
+   * - R15
+     - serious
+     - Eight channels' cascode gates on shared bias branches settle in 10 to 15 us.
+     - Each channel makes its own ncas and pcas.
+     - Column bench, not built yet (listed).
+   * - R16
+     - serious
+     - Drawn as three leaf cells, the wires joining bank, switches and comparator would
+       never be extracted, while each femtofarad from vout to vg lowers the ratio by 0.8%.
+     - layout/core.py draws one top cell, cradig_core, with the three blocks and their
+       wiring. Only cradig_core is a listed cell, in both configurations.
+     - Rows core_gain_ratio (signoff/core.toml) and gain_ratio (signoff/cradig.toml), both on
+       the extracted core. The extraction holds 5.67 fF from vg to vout, of which about
+       5.4 fF is the plate term that every unit carries and 0.28 fF is wiring.
+   * - R17
+     - serious
+     - At a DC operating point the gain latch is bistable and the offset caps float, so .ac
+       and .noise could run with S1 and S2 half on. A scratch run of the loop bench with the
+       core in place and only .nodeset found both latch nodes at 0.75 V in every copy,
+       because ngspice fell back to gmin stepping and dropped the nodesets.
+     - The loop and noise benches set the latch with .nodeset on xswitches_low_gain and
+       xswitches_high_gain, which the core's top cell labels, and hold low_gain for DC alone
+       through 1e12 H from a rail. Both nodes are printed.
+     - Rows loop_gain_latch (every corner) and noise_gain_latch (tt) fail unless both nodes
+       sit at their rails in the intended gain.
+   * - R18
+     - serious
+     - The noise and loop benches built their own copy of the integrator (a different reset
+       switch, an ideal 0.15 pF for the comparator), so they would never see the drawn core.
+     - Both instantiate cradig_bias, cradig_ota, cradig_core and the channel's loads, with
+       cradig_sh as the hold.
+     - Benches loop and noise in ``signoff run signoff/cradig.toml``.
+   * - R19
+     - minor
+     - The offset bench fed nb from an ideal 1 uA source and a bench mirror.
+     - nb comes from cradig_bias, and the bench drives the whole core's vout input through
+       1 kOhm and reads the decision at latched_gain.
+     - Row comparator_offset on the extracted core.
+   * - R20
+     - serious
+     - At t = 0 of the whole-channel benches the co-simulated outputs are still 0, so the
+       operating point has pd = 0 and rst = 0, vout at 1.80 V, and the first pd edge kicks
+       vout to 1.98 V.
+     - The co-simulation wrapper gives pd inverted and its bridge maps 0 to vdig, so the
+       operating point is the powered-down state that the sequencer's reset gives.
+     - A scratch deck of the sequencer alone read pd = 1.8 V at t = 0 and 0 V after the
+       release; benches frame, wakeup and supply start from it.

@@ -23,6 +23,8 @@ AXIS = CAP_WEST + CAP + CAP_GAP / 2
 CAP_CLEAR = 1.5       # unrelated met3 below a capm (capm.11 is 1.34 in Magic)
 PLATE_STRAP = 1.45    # bottom-plate extension north of each cap
 ROW_GAP = 0.5
+SHIELD_GAP = 0.4      # met4 spacing beside a wide plate
+SHIELD_WIDTH = 0.5
 EAST = 24.8
 
 # ROW CONTENTS
@@ -36,9 +38,11 @@ DELAY_ROW = [
     "ptap", "xm11", "xm13", "xm21", "xm22",
     "ntap", "xm12", "xm14", "xm23", "xm24",
 ]
+# The set_n and reset_n gates sit side by side in both halves, so their tracks
+# see alike neighbours.
 OUTPUT_ROW = [
-    "ptap", "xm56", "xm57", "xm61", "xm62", "xm63", "xm64",
-    "ntap", "xm54", "xm55", "xm58", "xm59", "xm60", "xm65",
+    "ptap", "xm63", "xm62", "xm61", "xm56", "xm57", "xm64",
+    "ntap", "xm55", "xm54", "xm58", "xm59", "xm60", "xm65",
 ]
 LATCH_NMOS_ROW = [
     "xm50", "xm48", "xm46", "xm44", "ptap", "~xm45", "~xm47", "~xm49", "~xm52",
@@ -51,22 +55,34 @@ LOAD_ROW = ["xm36", "~xm35/2", "ntap", "xm35/2", "~xm37"]
 PULLUP_ROW = ["ntap", "xm38"]
 # Common centroid: xm31 takes the outer fingers and xm32 the inner ones. Each
 # output strip faces the other output, and the taps keep the auto-zero switches
-# away from the outer fingers.
-PAIR_ROW = ["xm29", "ptap", "xm31/2", "~xm32/2", "xm32/2", "~xm31/2", "ptap", "~xm30"]
+# away from the outer fingers. The middle tap gives every finger one tap beside
+# it, so both gates see the same ground.
+PAIR_ROW = ["xm29", "ptap", "xm31/2", "~xm32/2", "ptap", "xm32/2", "~xm31/2", "ptap", "~xm30"]
 INPUT_SWITCH_ROW = ["ptap", "xm25", "xm27", "ntap", "xm26", "xm28"]
 
 BODY = {"ptap": "vssa", "ntap": "vdda"}
 
 # LANES
-# Mirrored channels list their tracks from the devices outwards, nested about one
-# common net in the middle, so that each net and its mirror have mirror neighbours.
-LATCH_NMOS_LANES = ["vssa", "set_n", "node_set", "set", "strobe_n", "reset", "node_reset", "reset_n"]
-LATCH_PMOS_LANES = ["vdda", "latch_tail", "set_n", "node_set", "set", "out_in", "strobe_n", "out_ref",
-                    "reset", "node_reset", "reset_n"]
-LOAD_LANES = ["mirror", "pd_n", "nb", "vssa", "out_in", "tail", "out_ref", "vdda"]
+# Mirrored channels list their tracks from the devices outwards, nested so that
+# each net and its mirror have mirror neighbours out to the third lane. A common
+# net sits in the middle or at both ends. A shield repeats a net's track without
+# stubs, so that the outermost nets get the same neighbour as the innermost.
+def shield(net, index=0):
+    return (net, "shield", index)
+
+
 MIRROR_NETS = [("gate_in", "gate_ref"), ("out_in", "out_ref"), ("set", "reset"),
                ("node_set", "node_reset"), ("set_n", "reset_n")]
-PAIR_LANES = ["az_p", "vssa", "out_in", "gate_in", "tail", "gate_ref", "out_ref"]
+PARTNER = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
+OUTPUT_LANES = ["cmp", "vssa", "vdda", "q_mid", "qn_mid1", "qn_mid2", "clear_n", "q", "q_n", shield("vdda"),
+                "set_n", shield("vssa"), "reset_n", shield("vdda", 1)]
+LATCH_NMOS_LANES = ["vssa", "set_n", "node_set", "set", "strobe_n", "reset", "node_reset", "reset_n",
+                    shield("vssa")]
+LATCH_PMOS_LANES = ["strobe_n", "vdda", "set_n", "node_set", "set", "out_in", "latch_tail", "out_ref",
+                    "reset", "node_reset", "reset_n", shield("vdda"), shield("strobe_n")]
+LOAD_LANES = ["mirror", "pd_n", "nb", "vssa", "vdda", "out_in", "out_ref", shield("vdda"), shield("vssa"),
+              "tail"]
+PAIR_LANES = ["az_p", "vssa", "out_in", "gate_in", "gate_ref", "out_ref", shield("vssa"), shield("az_p")]
 
 # COLUMNS
 # A met3 column (net, x, edge) joins every track of its net and runs on to the
@@ -79,9 +95,8 @@ COLUMNS = [(net, x, "south") for net, x in SOUTH_PINS.items()] + [
     ("az_p", 3.06, None),
     ("pd_p", 8.3, None),
     ("clear_n", 9.0, None),
-    ("pd_n", 21.0, None),
+    ("pd_n", 19.5, None),  # mirror of nb
     ("strobe_n", AXIS, None),
-    ("tail", AXIS, None),
     ("set", AXIS - 0.7, None),
     ("reset", AXIS + 0.7, None),
     ("node_set", AXIS - 1.4, None),
@@ -92,6 +107,9 @@ COLUMNS = [(net, x, "south") for net, x in SOUTH_PINS.items()] + [
     ("out_ref", AXIS + 2.8, None),
     ("vin", 6.0, "north"),
 ]
+# Magic extracts fringe coupling out to 8 um, so grounded columns on either side
+# of the latch and preamp keep the west columns off the mirror nets.
+SHIELD_COLUMNS = [4.5, 2 * AXIS - 4.5]
 PINS = {}
 
 
@@ -125,33 +143,72 @@ def above(row):
     return rows.channel_edge(row) + ROW_GAP + 0.535
 
 
-def channel(cell, row, symmetric=(), extra=None, order=None):
-    """Tracks that reach their columns and, for symmetric nets, the mirror of every terminal."""
-    assert order is None or sorted(order) == sorted(row.nets()), row.nets()
+def channel(cell, row, symmetric=(), extra=None, order=None, elsewhere=()):
+    """Tracks that reach their columns and, for symmetric nets, span their own mirror image."""
+    nets = [net for net in order or row.nets() if isinstance(net, str)]
+    assert order is None or sorted(nets + list(elsewhere)) == sorted(row.nets()), row.nets()
     reach = {}
-    for net in row.nets():
-        xs = [x for name, x, _ in COLUMNS if name == net]
+    for net in nets:
+        xs = [x for name, x, _ in COLUMNS if name == net] + (extra or {}).get(net, [])
         if symmetric == "all" or net in symmetric:
-            xs += [mirror(terminal.x) for terminal in row.terminals(net)]
-        xs += (extra or {}).get(net, [])
+            xs += [terminal.x for terminal in row.terminals(net)]
+            xs += [min(max(mirror(x), 0.25), EAST - 0.25) for x in xs]  # kept inside the cell
         reach[net] = xs
+
+    # Both nets of a mirror pair get one span.
+    for pair in MIRROR_NETS:
+        if all(net in reach for net in pair):
+            xs = [x for net in pair for x in reach[net] + [terminal.x for terminal in row.terminals(net)]]
+            for net in pair:
+                reach[net] = xs
+
+    # A shield spans its net's track and every mirror pair of the row.
+    paired = [x for pair in MIRROR_NETS if pair[0] in reach for x in reach[pair[0]]]
+    for key in order or []:
+        if not isinstance(key, str):
+            reach[key] = reach[key[0]] + [terminal.x for terminal in row.terminals(key[0])] + paired
     tracks = rows.tracks(cell, row, nets=order, extra=reach, pack=order is None)
 
-    # Stubs to the lower lane of a mirror pair run on up to the other lane, so
-    # both nets cross the same tracks.
-    for pair in MIRROR_NETS:
-        if symmetric and all(net in tracks for net in pair):
-            low, high = sorted(pair, key=lambda net: tracks[net][0])
-            for terminal in row.terminals(low):
-                rect(cell, MET1, terminal.x - rows.STRIP / 2, tracks[low][0],
-                     terminal.x + rows.STRIP / 2, tracks[high][0] + 0.16)
+    # Stubs that cross one track of a mirror pair run on across the other.
+    lanes = lanes_of([row])
+    for net in nets:
+        y = tracks[net][0]
+        for terminal in row.terminals(net):
+            _, top = balance(terminal.x, terminal.y1, y, lanes)
+            if top > y:
+                rect(cell, MET1, terminal.x - rows.STRIP / 2, y, terminal.x + rows.STRIP / 2, top + 0.16)
     return tracks
+
+
+def lanes_of(placed):
+    """Every track of the rows as (net, row index, y, x0, x1)."""
+    lanes = []
+    for index, row in enumerate(placed):
+        for key, (y, x0, x1) in row.tracks.items():
+            lanes.append((key if isinstance(key, str) else key[0], index, y, x0, x1))
+    return lanes
+
+
+def balance(x, low, high, lanes):
+    """Stretch a vertical wire at x until it crosses both tracks of a mirror pair or neither."""
+    moved = True
+    while moved:
+        moved = False
+        for net, index, y, x0, x1 in lanes:
+            if net not in PARTNER or not (x0 <= x <= x1 and low <= y <= high):
+                continue
+            for other, other_index, other_y, start, end in lanes:
+                if other == PARTNER[net] and other_index == index and start <= x <= end:
+                    if other_y > high or other_y < low:
+                        low, high = min(low, other_y), max(high, other_y)
+                        moved = True
+    return low, high
 
 
 def top_plate_drop(cell, x, y, low, strap_bottom):
     """Top-plate met4 down to a met2 track at (x, y) through via3 and via2.
 
-    Both drops reach down to the lower gate track, so they cross the same tracks.
+    Both drops reach down to the same track, so they cross the same tracks.
     """
     rows.via2(cell, x, y)
     rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -167,17 +224,18 @@ def draw(lib):
     # LOGIC
     # Each row is NMOS then PMOS with one met2 track a net on its north side.
     y = 0.6
-    for names in (INPUT_ROW, DELAY_ROW, OUTPUT_ROW):
+    for names, order in ((INPUT_ROW, None), (DELAY_ROW, None), (OUTPUT_ROW, OUTPUT_LANES)):
         row = rows.row(cell, 0.75, y, entries(names, devices))
-        channel(cell, row, extra={"cmp": [EAST - 0.25]})
+        channel(cell, row, extra={"cmp": [EAST - 0.25]}, order=order)
         placed.append(row)
         y = above(row)
 
     # LATCH
-    for names, lanes in ((LATCH_NMOS_ROW, LATCH_NMOS_LANES), (LATCH_PMOS_ROW, LATCH_PMOS_LANES)):
+    latch_y = y
+    for names, order in ((LATCH_NMOS_ROW, LATCH_NMOS_LANES), (LATCH_PMOS_ROW, LATCH_PMOS_LANES)):
         row_entries = entries(names, devices)
         row = rows.row(cell, AXIS - width(row_entries) / 2, y, row_entries)
-        channel(cell, row, symmetric="all", order=lanes)
+        channel(cell, row, symmetric="all", order=order)
         placed.append(row)
         y = above(row)
 
@@ -190,9 +248,9 @@ def draw(lib):
     bias = rows.row(cell, x0 - rows.WELL_GAP - width(bias_entries), y, bias_entries)
     pullup = rows.row(cell, x1 + 0.18 + 1.27 + 0.18, y, entries(PULLUP_ROW, devices))  # n-well spacing
     row = rows.Row(bias.devices + loads.devices + pullup.devices, "north")
-    channel(cell, row, symmetric=("out_in", "out_ref"), order=LOAD_LANES,
-            extra={"tail": [mirror(x) for net, x, _ in COLUMNS if net == "out_in"]})
+    channel(cell, row, symmetric=("out_in", "out_ref", "vssa", "vdda", "tail"), order=LOAD_LANES)
     placed.append(row)
+    tail_y = row.tracks["tail"][0]
     y = above(row)
 
     # PREAMP PAIR AND AUTO-ZERO SWITCHES
@@ -201,8 +259,14 @@ def draw(lib):
     pair_entries = entries(PAIR_ROW, devices)
     pair = rows.row(cell, AXIS - width(pair_entries) / 2, y, pair_entries)
     gates = [xc1_strap, xc2_strap]
-    channel(cell, pair, symmetric="all", extra={"gate_in": gates, "gate_ref": gates}, order=PAIR_LANES)
+    channel(cell, pair, symmetric="all", extra={"gate_in": gates, "gate_ref": gates}, order=PAIR_LANES,
+            elsewhere=["tail"])
     placed.append(pair)
+
+    # The tail drops straight to the outermost load track, so it crosses no
+    # track of the pair.
+    for terminal in pair.terminals("tail"):
+        rows.stub(cell, terminal, tail_y)
 
     # OFFSET STORAGE
     # xc1 is the mirror image of xc2, so both top-plate straps face the axis.
@@ -211,13 +275,29 @@ def draw(lib):
     cell.add(gdstk.Reference(unit, (CAP_WEST + CAP, cap_y), rotation=math.pi, x_reflection=True))
     cell.add(gdstk.Reference(unit, (mirror(CAP_WEST + CAP), cap_y)))
     strap_bottom = cap_y - mim.ENCLOSURE - mim.STRAP_REACH
-    low = min(pair.tracks["gate_in"][0], pair.tracks["gate_ref"][0])
+    low = min(balance(x, pair.tracks["gate_in"][0], strap_bottom, lanes_of([pair]))[0]
+              for x in (xc1_strap, xc2_strap))
     top_plate_drop(cell, xc1_strap, pair.tracks["gate_in"][0], low, strap_bottom)
     top_plate_drop(cell, xc2_strap, pair.tracks["gate_ref"][0], low, strap_bottom)
     plate_top = cap_y + CAP + mim.ENCLOSURE
     strap_top = plate_top + PLATE_STRAP
     for west in (CAP_WEST, mirror(CAP_WEST + CAP)):
         rect(cell, MET3, west - mim.ENCLOSURE, plate_top - 0.1, west + CAP + mim.ENCLOSURE, strap_top)
+
+    # TOP-PLATE SHIELD
+    # A grounded met4 comb runs at minimum spacing west, east and north of both
+    # top plates and between them, because the az_d and az_dn columns and the
+    # switch tracks otherwise reach xc1 alone. It lands on the vssa column.
+    south = cap_y - mim.ENCLOSURE
+    north = cap_y + CAP - mim.INSET + SHIELD_GAP
+    west_edge = CAP_WEST + mim.INSET - SHIELD_GAP
+    inner_edge = CAP_WEST + CAP - mim.INSET + SHIELD_GAP
+    for x0, x1 in ((0, west_edge), (inner_edge, mirror(inner_edge)), (mirror(west_edge), EAST)):
+        rect(cell, MET4, x0, south, x1, north + SHIELD_WIDTH)
+    rect(cell, MET4, 0, north, EAST, north + SHIELD_WIDTH)
+    vssa_x = SOUTH_PINS["vssa"]
+    for y in (south + 0.3, north + SHIELD_WIDTH / 2):
+        rect(cell, VIA3, vssa_x - 0.1, y - 0.1, vssa_x + 0.1, y + 0.1)
 
     # INPUT SWITCHES
     # Gate pads face south, so the plate and vth tracks lie just north of the caps.
@@ -235,15 +315,19 @@ def draw(lib):
 
     # COLUMNS AND PINS
     north = snap(cell.bounding_box()[1][1] + 0.3)
-    partner = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
+    # A mirror pair's columns run equally far, and every column crosses both
+    # tracks of a pair or neither, as the stubs do.
+    lanes = lanes_of(placed)
     for net, x, edge in COLUMNS:
-        ys = [row.tracks[net][0] for row in placed if net in row.tracks]
-        if net in partner:
-            # A mirror pair's columns run equally far, as their stubs do.
-            span = ys + [row.tracks[partner[net]][0] for row in placed if partner[net] in row.tracks]
-            rect(cell, MET3, x - rows.COLUMN / 2, min(span) - 0.165, x + rows.COLUMN / 2, max(span) + 0.165)
+        ys = [y for name, _, y, x0, x1 in lanes if name == net and x0 <= x <= x1]
+        span = ys + [y for name, _, y, _, _ in lanes if name == PARTNER.get(net)]
+        low, high = balance(x, min(span), max(span), lanes)
+        rect(cell, MET3, x - rows.COLUMN / 2, low - 0.165, x + rows.COLUMN / 2, high + 0.165)
         reach = {"south": 0, "north": north}.get(edge)
         rows.column(cell, x, ys, reach=reach)
+    ceiling = pair.tracks[shield("vssa")][0]
+    for x in SHIELD_COLUMNS:
+        rows.column(cell, x, [y for net, _, y, x0, x1 in lanes if net == "vssa" and latch_y < y <= ceiling])
     for net, x in SOUTH_PINS.items():
         PINS[net] = rows.pin(cell, MET3, net, x - 0.25, 0, x + 0.25, 0.5)
     vin_x = next(x for net, x, _ in COLUMNS if net == "vin")

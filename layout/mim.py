@@ -8,6 +8,7 @@ CAPM = (89, 44)
 ENCLOSURE = 0.2  # met3 bottom plate beyond capm
 INSET = 0.195  # met4 top plate inside capm
 STRAP_WIDTH = 1.0
+PLATE_WIDTH = 0.5  # met4 over the capm, one via3 column wide
 STRAP_REACH = 0.8  # strap end beyond the bottom plate
 
 VIA_SIZE = 0.2
@@ -42,12 +43,15 @@ def mim_unit(lib, w, l):
     # PLATES
     rect(cell, CAPM, 0, 0, w, l)
     rect(cell, MET3, -ENCLOSURE, -ENCLOSURE, w + ENCLOSURE, l + ENCLOSURE)
-    rect(cell, MET4, INSET, INSET, w - INSET, l - INSET)
+    # Magic counts met4 over met3 inside the capm as wiring in parallel with the device, which
+    # the MiM model already holds: 5.4 fF on a 7.75 um unit under a full met4 plate. The top
+    # plate is therefore one narrow met4 strip over a single via3 column.
+    rect(cell, MET4, INSET, INSET, INSET + PLATE_WIDTH, l - INSET)
 
-    # VIA3 ARRAY ON THE CAPM
-    columns = int((w - 2 * (INSET + VIA_MARGIN) - VIA_SIZE) / VIA_PITCH) + 1
+    # VIA3 COLUMN ON THE CAPM
+    columns = int((PLATE_WIDTH - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1
     rows = int((l - 2 * (INSET + VIA_MARGIN) - VIA_SIZE) / VIA_PITCH) + 1
-    x0 = snap((w - (columns - 1) * VIA_PITCH - VIA_SIZE) / 2)
+    x0 = snap(INSET + (PLATE_WIDTH - (columns - 1) * VIA_PITCH - VIA_SIZE) / 2)
     y0 = snap((l - (rows - 1) * VIA_PITCH - VIA_SIZE) / 2)
     via = gdstk.rectangle((x0, y0), (x0 + VIA_SIZE, y0 + VIA_SIZE), layer=VIA3[0], datatype=VIA3[1])
     via.repetition = gdstk.Repetition(columns, rows, spacing=(VIA_PITCH, VIA_PITCH))

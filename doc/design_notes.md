@@ -32,3 +32,13 @@ Failures met while building the first transistor-level channel, with their cause
 
 - **Frames of 25 us instead of 50 us.** The sequencer counted both clock edges in co-simulation. The input bridge had two thresholds, so a slow edge passed through the unknown state, and Icarus took both 0 to X and X to 1 as rising edges. The bridge now has a single threshold at vdig/2.
 - **PMOS leakage of the reset-load buffer.** The channel's own input buffer used L=0.15 PMOS devices, which would have added about 60 nA in power-down at fast. They are L=0.35.
+
+## Drawn core and extraction
+
+Failures met while drawing the core (layout/) and simulating its extraction. The layout figures are from `signoff extract` and `signoff run signoff/core.toml --only drc,lvs`, the simulated ones from `signoff sim` at the corner named, on the extracted core.
+
+- **Notches in the implant and well layers.** Drawing nsdm, psdm, lvtn and the n-well device by device left gaps narrower than the minimum between neighbours (nwell.2a, nsdm.1, lvtn.2 in the KLayout deck and hvi.5 in Magic's). rows.py now draws one outline over each run of like neighbours, and an lvt device sits 0.75 um from a standard one.
+- **Metal2 spacing at the bank's ground pin.** The top cell's vssa drop to the bus was 0.8 um wide, wider than the bank's 0.6 um pin, and left a notch against the bank's own met2 ground line. The drop now has the pin's width.
+- **Wires between MiM units.** Magic keeps metal 1.34 um from a capm edge, more than the kit's KLayout deck asks. The bank's units are 3.3 um apart, so a 0.5 um met3 wire can pass between them.
+- **Gain latch metastable at the operating point.** With the core in the loop bench and .nodeset alone, both latch nodes sat at 0.75 V in every copy, and the high-gain and low-gain loops read the same. ngspice had fallen back to gmin stepping, which drops nodesets. The loop and noise benches now also hold low_gain for DC alone through 1e12 H from a rail, and rows loop_gain_latch and noise_gain_latch fail unless both nodes sit at their rails.
+- **Junction areas.** The extracted junctions are larger than the netlist's (ad 0.197 against 0.122 um2 for a minimum device), because the gate keeps 0.24 um from the contacts at L = 0.15. The schematic's areas are left as they were; the extraction carries the drawn ones.
