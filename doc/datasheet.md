@@ -1,6 +1,6 @@
 # CRADIG datasheet
 
-CRADIG is one channel of a dual-gain photocurrent integrator in SKY130 at 1.8 V. It integrates a photodiode current of 20 pA to 30 nA over a 50 us frame, switches from high to low gain (a ratio of 32) when its output crosses vth, and holds the result on a 2 pF column with a gain bit. Figures here are from the schematic, made by `signoff run signoff/cradig.toml`; the README's results table gives the worst of each row and its corner.
+CRADIG is one channel of a dual-gain photocurrent integrator in SKY130 at 1.8 V. It integrates a photodiode current of 20 pA to 30 nA over a 50 us frame, switches from high to low gain (a ratio of 32) when its output crosses vth, and holds the result on a 2 pF column with a gain bit. Figures here are made by `signoff run signoff/cradig.toml`, with the core (bank, switches and comparator) simulated as its capacitance-only extraction and every other block as its schematic; the README's results table gives the worst of each row, its corner and its netlist.
 
 ## Operating conditions
 
