@@ -21,30 +21,38 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), made by `signoff run signoff/cradig.toml` on this machine, with every analog block as transistors and the sequencer co-simulated in Icarus where the bench runs the whole channel. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
+Figures are from `signoff run` on both configurations in a `bash .ci/run` on a clean clone of commit 4fe5e71 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Frame charge error (whole channel from power-down) | at most 3 % | 1.98 % | tt |
-| Gain-switched frame against high-gain frame | at most 2 % | 0.63 % | slow |
-| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.168 % of FS | slow |
-| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.064 % | slow |
-| Low-to-high gain ratio, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.85 | tt (schematic, not extracted) |
-| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | 1.45 mV | fast |
-| Wake-up from power-down | at most 20 us | 12.6 us | every corner |
-| Analog supply, active | at most 40 uA | 26.7 uA | tt |
-| Analog supply, power-down with clk running | at most 100 nA | 3.0 nA | fast |
-| High-gain full scale | at least 50 fC | 71.5 fC | slow |
-| Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow |
-| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 77.6 deg | fast |
-| Bias start-up | at most 10 us | 2.5 us | slow |
-| Input noise, estimate (stretch) | at most 200 e- rms | 452 e- rms, missed | tt |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Frame charge error (whole channel from power-down) | at most 3 % | 2.75 % | tt | extracted core |
+| Gain-switched frame against high-gain frame | at most 2 % | 0.31 % | slow | extracted core |
+| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.156 % of FS | slow | extracted core |
+| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.059 % | slow | extracted core |
+| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.956 to 32.090 | tt | extracted core |
+| Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.968 to 32.079 | tt | extracted core |
+| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -2.47 to 2.41 mV | fast | extracted core |
+| Wake-up from power-down | at most 20 us | 12.6 us | every corner | extracted core |
+| Analog supply, active | at most 40 uA | 26.7 uA | tt | extracted core |
+| Analog supply, power-down with clk running | at most 100 nA | 0.94 nA | fast | extracted core |
+| High-gain full scale | at least 50 fC | 72.0 fC | slow | extracted core |
+| Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow | extracted core |
+| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 77.4 deg | fast | extracted core (preamplifier: schematic) |
+| Bias start-up | at most 10 us | 2.5 us | slow | schematic |
+| Core DRC (KLayout deck and Magic) and LVS | zero errors, match | clean, 209 devices and 13 ports match | | layout |
+| Input noise, estimate (stretch) | at most 200 e- rms | 446 e- rms, missed | tt | extracted core |
 
-The Python model, the sequencer's own bench and flow, the drawn core and the planted faults are not built yet, so their rows are open. Every open item and its reason is in `signoff/pending`, which CI prints.
+signoff labels the rows of the models configuration "met on the schematic" because the bias, OTA and S/H have no layout; its notes name those three as simulated from their netlists. Both planted faults are caught: the S/H sample switch's PMOS as a standard-threshold device reads 4039 kOhm against 200 at slow, and a bank unit left without its top-plate link brings the core's ratio to 30.97 to 31.08 at 3 sigma (both in the same CI run). `signoff run signoff/core.toml` ends `SIGNOFF PASS`; `signoff run signoff/cradig.toml` ends `SIGNOFF OPEN` because the model, the sequencer's own bench and flow, the column and two faults are not built yet. Every open item and its reason is in `signoff/pending`, which CI prints. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md), where every row held.
 
 ![Frame bench at tt](doc/frame_tt.png)
 
 The plot shows the frame bench at tt: a dark high-gain frame, a dark low-gain frame, a 0.5 nA high-gain frame, a 200 us hold under 1 nA with the integrator in reset, and a 20 nA frame in which vout steps down by 31/32 at the gain switch.
+
+## Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 125 fF MiM units: the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. The extraction gives 1.38 fF from vg to vout, of which about 1.16 fF is the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
 
 ## Running it
 
@@ -55,15 +63,15 @@ On a fresh machine of this project's kind, from the repository's root:
 | Main job: a high-gain and a gain-switched frame at typical, and doc/frame_tt.png | `make main` |
 | Tests | `make test` |
 
-Both install the Python packages of `requirements.txt` and build the corner headers and the sequencer first. `bash .ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. Longer sweeps are make targets of their own (`make gmid` writes the gm/ID tables under build/gmid).
+Both install the Python packages of `requirements.txt` and build the corner headers, the sequencer and the drawn core's GDS first. `bash .ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. Longer sweeps are make targets of their own: `make gmid` writes the gm/ID tables under build/gmid, and `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md (20 minutes of wall time and 126 CPU-minutes on 8 cores).
 
-The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus Verilog 13, Python 3.11 and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the items of `signoff/pending` are still open.
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction), Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run of signoff/cradig.toml ends `SIGNOFF OPEN`, because the items of `signoff/pending` are still open.
 
 Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 ## Run times
 
-One whole-channel frame of 54 us from the reset operating point took 34.1 s of ngspice analysis time on one thread with the machine otherwise idle (frame i05 of the transfer bench at tt, rerun alone), and 90 to 92 s inside a full CI run, where the benches oversubscribe the 8 cores. The frame bench (430 us of the whole channel from power-down: four frames and a 200 us gap) took 6.2 CPU-minutes at tt (`signoff sim signoff/cradig.toml frame --corner tt`). A whole `bash .ci/run` on a fresh clone took 803 s of wall time and 90 CPU-minutes on 8 cores.
+A whole `bash .ci/run` on a clean clone (commit 4fe5e71, 8 cores) took 1216 s of wall time and 144 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1152 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 
 ## Layout of the repository
 
@@ -73,7 +81,8 @@ One whole-channel frame of 54 us from the reset operating point took 34.1 s of n
 | rtl/ | The sequencer and its vector wrapper for ngspice's d_cosim |
 | bench/ | ngspice benches, the bench photodiode, supplies and the co-simulated sequencer |
 | cradig/ | Measurement code of the benches, and the command benches (transfer, noise) |
-| signoff/ | The configuration, the locked limits and the pending list |
-| tools/ | Corner headers, gm/ID sweeps and the frame plot |
+| signoff/ | The configurations (cradig.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
+| layout/ | The gdstk scripts of the drawn core: MiM unit, bank, transistor rows, switches, comparator and the top cell |
+| tools/ | Corner headers, gm/ID sweeps, crossings, the frame and layout plots |
 | doc/ | Design review, design notes and plots |
-| tests/ | pytest tests of the measurement code, with their own inputs in tests/cases |
+| tests/ | pytest tests of the measurement code, with their own inputs in tests/cases, and the planted faults in tests/faults |
