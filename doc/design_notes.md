@@ -31,6 +31,7 @@ Failures met while building the first transistor-level channel, with their cause
 ## Whole channel
 
 - **Frames of 25 us instead of 50 us.** The sequencer counted both clock edges in co-simulation. The input bridge had two thresholds, so a slow edge passed through the unknown state, and Icarus took both 0 to X and X to 1 as rising edges. The bridge now has a single threshold at vdig/2.
+- **Output dip at the power-down release.** Since the whole-channel benches start from the powered-down operating point, the frame bench shows the wake-up as it is: when pd falls, S1 to S4 release vg and vout while the bias is still starting, and the reset loop carries both down to 0.28 V at tt (0.21 V at slow, 0.37 V at fast) for about 1 us. No junction on vg forward-biases, and both are back at vref about 2.5 us after the release, long before ready (`signoff run signoff/cradig.toml`, bench frame, in CI). The wakeup row counts from the release and is met at 12.6 us.
 - **PMOS leakage of the reset-load buffer.** The channel's own input buffer used L=0.15 PMOS devices, which would have added about 60 nA in power-down at fast. They are L=0.35.
 
 ## Drawn core and extraction
