@@ -35,10 +35,9 @@ xswitches vg vout vref plate_a plate_b cmp rst az win pd latched_gain vdda 0 cra
 xphotodiode vg 0 light photodiode
 
 * LOADS
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF dedicated load
-ccomparator vout 0 150f $ comparator input
-cw_vg vg 0 20f $ estimated wire load, photodiode to core
-cw_vout vout 0 40f $ estimated wire load, OTA to core, load and S/H
+* The reset-only load stays released, and 150 fF stands for the comparator input.
+xload vg vout 0 vdda 0 cradig_load
+ccomparator vout 0 150f
 
 * CONTROL
 * The settled low-gain ramp is extrapolated back to the switch from two points 4 and 10 us after it.

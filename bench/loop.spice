@@ -22,13 +22,9 @@ xbias vdda 0 pd nb pb ncas pcas cradig_bias
 xota vref vinn vout vdda 0 nb pb ncas pcas cradig_ota
 xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
 xphotodiode vg 0 0 photodiode
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF dedicated load
-xreset_load vout rld reset_load 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_cap reset_load 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+xload vg vout rld vdda 0 cradig_load
 xsh vout col smp pd vdda 0 nb cradig_sh
 ccol col 0 2p
-cw_vg vg 0 20f $ estimated wire load, photodiode to core
-cw_vout vout 0 40f $ estimated wire load, OTA to core, load and S/H
 .ends integrator
 
 * Reset with the reset-only load, high gain, high gain with the hold, low gain, low gain with the hold

@@ -29,13 +29,9 @@ xbias vdda 0 pd nb pb ncas pcas cradig_bias
 xota vref vg vout vdda 0 nb pb ncas pcas cradig_ota
 xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
 xphotodiode vg 0 0 photodiode
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xreset_load vout rld reset_load 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_cap reset_load 0 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+xload vg vout rld vdda 0 cradig_load
 xsh vout col 0 pd vdda 0 nb cradig_sh
 ccol col 0 2p
-cw_vg vg 0 20f
-cw_vout vout 0 40f
 .nodeset v({low_gain})=0 v({high_gain})={{vdd}}
 vlatch latch_low 0 0
 lhold latch_low {low_gain} 1e12
@@ -76,7 +72,6 @@ print onoise_total > noise.txt
 .endc
 .end
 """
-
 
 
 def latch_nodes(netlist):

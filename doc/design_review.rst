@@ -36,8 +36,9 @@ First review
      - serious
      - With slow transistors and low MiM capacitors a 110 fF unit sets the gain bit at 48 fC.
      - Unit capacitor of 125 fF (7.75 um square).
-     - Row fullscale_hg at slow. The crossing with low capacitors is not yet run (listed in
-       signoff/pending).
+     - Row fullscale_hg at slow, and crossing ss_cold_lowrc of ``make crossings`` (slow
+       transistors, 1.7 V, -40 C, low passives), which read 54.5 fC on the extracted core
+       (doc/crossings.md).
    * - R4
      - serious
      - One clock edge carried smp falling, rst rising, the gain-latch clear and the gain
@@ -157,8 +158,8 @@ signoff/pending). R18 to R20 were found in the benches of the first landing.
      - layout/core.py draws one top cell, cradig_core, with the three blocks and their
        wiring. Only cradig_core is a listed cell, in both configurations.
      - Rows core_gain_ratio (signoff/core.toml) and gain_ratio (signoff/cradig.toml), both on
-       the extracted core. The extraction holds 5.67 fF from vg to vout, of which about
-       5.4 fF is the plate term that every unit carries and 0.28 fF is wiring.
+       the extracted core. ``signoff extract signoff/core.toml cradig_core`` gives 1.38 fF
+       from vg to vout, of which about 1.16 fF is the plate term that every unit carries.
    * - R17
      - serious
      - At a DC operating point the gain latch is bistable and the offset caps float, so .ac
@@ -174,8 +175,8 @@ signoff/pending). R18 to R20 were found in the benches of the first landing.
      - serious
      - The noise and loop benches built their own copy of the integrator (a different reset
        switch, an ideal 0.15 pF for the comparator), so they would never see the drawn core.
-     - Both instantiate cradig_bias, cradig_ota, cradig_core and the channel's loads, with
-       cradig_sh as the hold.
+     - Both instantiate cradig_bias, cradig_ota, cradig_core, the channel's vout loads
+       (cradig_load, which the channel itself uses) and cradig_sh as the hold.
      - Benches loop and noise in ``signoff run signoff/cradig.toml``.
    * - R19
      - minor

@@ -3,19 +3,9 @@ import os
 import gdstk
 
 import mim
+import rows
+from rows import LI, LICON, MCON, MET1, MET2, MET3, MET4, PSDM, TAP, VIA1, VIA2, VIA3, rect
 
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = mim.MET3
-VIA3 = mim.VIA3
-MET4 = mim.MET4
-TAP = (65, 44)
-PSDM = (94, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
 
 UNIT = 7.75
 GAP = 3.3  # capm to capm, so a 0.5 um met3 wire in a channel clears Magic's 1.34 um capm spacing
@@ -82,17 +72,13 @@ def role(column, row):
     return "bank"
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
 def lane(cell, layer, column, y0, y1):
     x, _ = site(column, 0)
     rect(cell, layer, x + LANE[0], y0, x + LANE[1], y1)
 
 
 def square(cell, layer, cx, cy, size):
-    rect(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    rows.square(cell, layer, cx, cy, size / 2)
 
 
 def draw(lib):
@@ -143,7 +129,7 @@ def draw(lib):
     square(cell, LI, cx, cy, 0.6)
     square(cell, MCON, cx, cy, 0.17)
     square(cell, MET1, cx, cy, 0.6)
-    square(cell, VIA, cx, cy, 0.15)
+    square(cell, VIA1, cx, cy, 0.15)
     square(cell, MET2, cx, cy, 0.6)
 
     # PLATE A

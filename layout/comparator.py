@@ -5,14 +5,11 @@ import gdstk
 
 import mim
 import rows
-from rows import MET1, MET2, MET3, rect, snap
+from rows import MET1, MET2, MET3, MET4, VIA3, rect, snap
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 NETLIST = os.path.join(HERE, "..", "netlist", "cradig_comparator.spice")
 CELL = "cradig_comparator"
-
-MET4 = (71, 20)
-VIA3 = (70, 44)
 
 # FLOORPLAN
 # The preamp, the offset caps and the latch are mirrored about x = AXIS.

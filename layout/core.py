@@ -6,13 +6,10 @@ import gdstk
 import bank
 import comparator
 import switches
-from mim import MET4, VIA3
-from rows import MET2, MET3, VIA2
+from rows import LABEL, MET2, MET3, MET4, VIA2, VIA3, rect, snap
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CELL = "cradig_core"
-
-LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 WIRE = 0.5
 RAIL = 0.8
@@ -32,16 +29,6 @@ PORTS_BELOW = ["rst", "latched_gain", "az", "win", "pd", "vdda", "vssa", "clk", 
 LOWER = 1.5
 UPPER = 3.0
 CHANNEL = 4.5
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
 
 
 def vertical(cell, layer, x, y0, y1, width=WIRE):

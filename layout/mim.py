@@ -1,9 +1,6 @@
 import gdstk
 
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
+from rows import CAPM, MET3, MET4, VIA3, rect, snap
 
 ENCLOSURE = 0.2  # met3 bottom plate beyond capm
 INSET = 0.195  # met4 top plate inside capm
@@ -14,14 +11,6 @@ STRAP_REACH = 0.8  # strap end beyond the bottom plate
 VIA_SIZE = 0.2
 VIA_PITCH = 0.4
 VIA_MARGIN = 0.065  # met4 around each via3
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def strap_end(w, l):

@@ -79,7 +79,7 @@ def place_columns(wanted, pinned):
     Columns that end in a south pin are kept a pin width plus a spacing apart.
     """
     placed = {}
-    for net in sorted(wanted, key=wanted.get):
+    for net in sorted(wanted, key=lambda name: (wanted[name], name)):
         x = rows.snap(wanted[net])
         step = 0
         while any(abs(x - other) < (0.9 if net in pinned and name in pinned else rows.COLUMN_PITCH)
@@ -108,7 +108,7 @@ def draw(lib):
     where = {}
     for index, row in enumerate(trial):
         shift = switch_x if index == 2 else 0
-        for net in channels[index]:
+        for net in sorted(channels[index]):
             where.setdefault(net, []).extend(t.x + shift for t in row.terminals(net))
 
     # COLUMNS

@@ -17,7 +17,7 @@ OTA_LEVEL = re.compile(r"vout ([\d.]+) V: a0 ([-\d.e+]+) dB")
 
 def corners():
     with open(ROOT / CONFIG, "rb") as handle:
-        return [corner for corner in tomllib.load(handle)["corner"]]
+        return tomllib.load(handle)["corner"]
 
 
 def run(corner, jobs):

@@ -52,7 +52,7 @@ The plot shows the frame bench at tt: a dark high-gain frame, a dark low-gain fr
 
 ![Drawn core](doc/core_layout.png)
 
-The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 125 fF MiM units: the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. The extraction gives 1.38 fF from vg to vout, of which about 1.16 fF is the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
+The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 125 fF MiM units: the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. `signoff extract signoff/core.toml cradig_core` gives 1.38 fF from vg to vout, of which about 1.16 fF is the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
 
 ## Running it
 
@@ -77,7 +77,7 @@ A whole `bash .ci/run` on a clean clone (commit 4fe5e71, 8 cores) took 1216 s of
 
 | Folder | Contents |
 |---|---|
-| netlist/ | One block a file: bias, OTA, capacitor bank, switches, comparator, S/H, and the core, channel and top levels |
+| netlist/ | One block a file: bias, OTA, capacitor bank, switches, comparator, vout loads, S/H, and the core, channel and top levels |
 | rtl/ | The sequencer and its vector wrapper for ngspice's d_cosim |
 | bench/ | ngspice benches, the bench photodiode, supplies and the co-simulated sequencer |
 | cradig/ | Measurement code of the benches, and the command benches (transfer, noise) |

@@ -42,9 +42,10 @@ Failures met while drawing the core (layout/) and simulating its extraction. The
 - **Metal2 spacing at the bank's ground pin.** The top cell's vssa drop to the bus was 0.8 um wide, wider than the bank's 0.6 um pin, and left a notch against the bank's own met2 ground line. The drop now has the pin's width.
 - **Wires between MiM units.** Magic keeps metal 1.34 um from a capm edge, more than the kit's KLayout deck asks. The bank's units are 3.3 um apart, so a 0.5 um met3 wire can pass between them.
 - **Gain latch metastable at the operating point.** With the core in the loop bench and .nodeset alone, both latch nodes sat at 0.75 V in every copy, and the high-gain and low-gain loops read the same. ngspice had fallen back to gmin stepping, which drops nodesets. The loop and noise benches now also hold low_gain for DC alone through 1e12 H from a rail, and rows loop_gain_latch and noise_gain_latch fail unless both nodes sit at their rails.
+- **A layout that changed from run to run.** Two met3 columns of the switches block swapped places between builds, because the columns were placed in the iteration order of a Python set, which follows the hash seed. Columns are now placed in sorted order, and builds under nine hash seeds give the same geometry.
 - **Junction areas.** The extracted junctions are larger than the netlist's (ad 0.197 against 0.122 um2 for a minimum device), because the gate keeps 0.24 um from the contacts at L = 0.15. The schematic's areas are left as they were; the extraction carries the drawn ones.
 - **Comparator offset of 1.25 mV on the extraction.** The offset bench read 1.248 mV at tt with no mismatch, against 0.046 mV on the schematic. The az_p track ended short of the mirror image of the gate_in stub, so gate_in took 0.086 fF more from az_p than gate_ref (about 0.9 mV when az_p falls), and strobe_n, vdda and vssa loaded one side of the preamp and latch more than the other. Every net of a mirrored pair now spans its partner's image, stubs are lengthened to cross both tracks of a pair or neither, shield tracks give each pair the same neighbours, and grounded met3 and met4 shields keep the input switch's drivers away from the gates. The az_p difference is 0.006 fF and the offset -0.051 mV at tt (`signoff sim signoff/cradig.toml offset --corner tt --samples 0`).
-- **Frame charge error of 5.97% at tt.** Magic counts met4 over met3 inside each capm as 5.4 fF of wiring in parallel with the 125 fF unit, although the capm between them is tied to met4 and the MiM model already holds the unit's capacitance. Row frame_charge, taken against the nominal unit, moved from 1.98% on the schematic to 5.97% on the extraction (`signoff sim signoff/cradig.toml frame --corner tt`). The top plate is now a 0.5 um met4 strip over one via3 column. The vg to vout term fell to 1.38 fF (about 1.16 fF of it this plate term) and frame_charge to 2.75%. Every unit, the feedback unit included, keeps the same strip, so the ratio is unchanged (32.00 at tt on bench coreratio).
+- **Frame charge error of 5.97% at tt.** Magic counts met4 over met3 inside each capm as 5.4 fF of wiring in parallel with the 125 fF unit, although the capm between them is tied to met4 and the MiM model already holds the unit's capacitance. Row frame_charge, taken against the nominal unit, moved from 1.98% on the schematic to 5.97% on the extraction (`signoff sim signoff/cradig.toml frame --corner tt`). The top plate is now a 0.5 um met4 strip over one via3 column. On the extraction the vg to vout term fell to 1.38 fF, about 1.16 fF of it this plate term (`signoff extract signoff/core.toml cradig_core`), and frame_charge to 2.75% (`signoff run signoff/cradig.toml` in CI). Every unit, the feedback unit included, keeps the same strip, so the ratio is unchanged (32.00 at tt, `signoff sim signoff/core.toml coreratio --corner tt --samples 0`).
 
 ## Crossings
 
