@@ -79,20 +79,19 @@ def draw(lib):
     top = snap(comparator_y + comparator_height)
     switch_y = snap(top - switch_height)
     bank_y = snap(top + CHANNEL)
-    bank_vg = place(bank_pins, 0, bank_y)["vg"][0]
-    switch_x = snap(bank_vg - place(switch_pins, 0, 0)["vg"][0])
+    at_bank = place(bank_pins, 0, bank_y)
+    switch_x = snap(at_bank["vg"][0] - place(switch_pins, 0, 0)["vg"][0])
     comparator_x = snap(switch_x + switch_width + 2.0)
     cell.add(gdstk.Reference(bank_cell, (0, bank_y)))
     cell.add(gdstk.Reference(switch_cell, (switch_x, switch_y)))
     cell.add(gdstk.Reference(comparator_cell, (comparator_x, comparator_y)))
-    at_bank = place(bank_pins, 0, bank_y)
     at_switch = place(switch_pins, switch_x, switch_y)
     at_comparator = place(comparator_pins, comparator_x, comparator_y)
 
     # VG
-    x, _, bottom, _ = at_switch["vg"]
+    x, y = at_switch["vg"][:2]
     vertical(cell, MET4, x, top - PAD / 2, bank_y + 0.6)
-    via(cell, x, at_switch["vg"][1], 2, 4)
+    via(cell, x, y, 2, 4)
     label(cell, MET4, "vg", x, top + LOWER)
 
     # PLATE A
@@ -131,9 +130,9 @@ def draw(lib):
     label(cell, MET3, "vref", 0.3, top + LOWER)
 
     # BANK GROUND
-    x = at_bank["vssa"][0]
+    bank_ground = at_bank["vssa"][0]
     vssa_bus = BUS_FIRST + BUS_PITCH * BUSES.index("vssa")
-    vertical(cell, MET2, x, vssa_bus, bank_y + 0.6, PAD)
+    vertical(cell, MET2, bank_ground, vssa_bus, bank_y + 0.6, PAD)
 
     # GAIN LATCH NODES
     # Labelled here with their flattened schematic names, so that benches can set and probe
@@ -145,7 +144,7 @@ def draw(lib):
     # Every south pin of the switches runs down on met3 to the bottom edge, where it is a
     # port; the comparator's shared pins stop at their bus.
     spans = {net: [] for net in BUSES}
-    spans["vssa"].append(x)
+    spans["vssa"].append(bank_ground)
     for net, (x, _, bottom, _) in at_switch.items():
         if bottom > switch_y + 1.0:
             continue
@@ -167,16 +166,20 @@ def draw(lib):
     # cmp leaves the comparator's east side and turns down to its bus.
     x, y = at_comparator["cmp"][:2]
     cmp_bus = BUS_FIRST + BUS_PITCH * BUSES.index("cmp")
-    horizontal(cell, MET2, y, x, x + 1.2)
-    vertical(cell, MET2, x + 1.2, cmp_bus, y)
-    spans["cmp"].append(x + 1.2)
+    cmp_drop = x + 1.2
+    horizontal(cell, MET2, y, x, cmp_drop)
+    vertical(cell, MET2, cmp_drop, cmp_bus, y)
+    spans["cmp"].append(cmp_drop)
+
+    # The bank ground and the cmp drop are met2 already, so they join their bus with no via.
+    on_met2 = {("vssa", bank_ground), ("cmp", cmp_drop)}
 
     for index, net in enumerate(BUSES):
         y = BUS_FIRST + BUS_PITCH * index
         width = RAIL if net in ("vdda", "vssa") else WIRE
         horizontal(cell, MET2, y, min(spans[net]), max(spans[net]), width)
         for x in spans[net]:
-            if not (net == "vssa" and x == spans["vssa"][0]) and not (net == "cmp" and x == max(spans["cmp"])):
+            if (net, x) not in on_met2:
                 via(cell, x, y, 2, 3)
 
     for net in PORTS_BELOW:

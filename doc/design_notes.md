@@ -42,6 +42,7 @@ Failures met while drawing the core (layout/) and simulating its extraction. The
 - **Metal2 spacing at the bank's ground pin.** The top cell's vssa drop to the bus was 0.8 um wide, wider than the bank's 0.6 um pin, and left a notch against the bank's own met2 ground line. The drop now has the pin's width.
 - **Wires between MiM units.** Magic keeps metal 1.34 um from a capm edge, more than the kit's KLayout deck asks. The bank's units are 3.3 um apart, so a 0.5 um met3 wire can pass between them.
 - **Gain latch metastable at the operating point.** With the core in the loop bench and .nodeset alone, both latch nodes sat at 0.75 V in every copy, and the high-gain and low-gain loops read the same. ngspice had fallen back to gmin stepping, which drops nodesets. The loop and noise benches now also hold low_gain for DC alone through 1e12 H from a rail, and rows loop_gain_latch and noise_gain_latch fail unless both nodes sit at their rails.
+- **Bank ground open in metal.** The top cell's met2 ground bus started at the x of a gain-latch label, because the label loop had reused the variable that held the bank's ground drop. The bus stopped 7 um short of the drop, and the bank's dummies reached vssa only through the substrate under the bank's tap. LVS matched regardless, because Magic joins every substrate tap into one net. The bus now runs to the drop.
 - **A layout that changed from run to run.** Two met3 columns of the switches block swapped places between builds, because the columns were placed in the iteration order of a Python set, which follows the hash seed. Columns are now placed in sorted order, and builds under nine hash seeds give the same geometry.
 - **Junction areas.** The extracted junctions are larger than the netlist's (ad 0.197 against 0.122 um2 for a minimum device), because the gate keeps 0.24 um from the contacts at L = 0.15. The schematic's areas are left as they were; the extraction carries the drawn ones.
 - **Comparator offset of 1.25 mV on the extraction.** The offset bench read 1.248 mV at tt with no mismatch, against 0.046 mV on the schematic. The az_p track ended short of the mirror image of the gate_in stub, so gate_in took 0.086 fF more from az_p than gate_ref (about 0.9 mV when az_p falls), and strobe_n, vdda and vssa loaded one side of the preamp and latch more than the other. Every net of a mirrored pair now spans its partner's image, stubs are lengthened to cross both tracks of a pair or neither, shield tracks give each pair the same neighbours, and grounded met3 and met4 shields keep the input switch's drivers away from the gates. The az_p difference is 0.006 fF and the offset -0.051 mV at tt (`signoff sim signoff/cradig.toml offset --corner tt --samples 0`).
