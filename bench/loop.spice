@@ -28,17 +28,17 @@ ccol col 0 2p
 .ends integrator
 
 * Reset with the reset-only load, high gain, high gain with the hold, low gain, low gain with the hold
-xreset_v vref vinn_reset_v vg_reset_v vout_reset_v vdda pd on on off vth integrator
-xreset_i vref vinn_reset_i vg_reset_i vout_reset_i vdda pd on on off vth integrator
-xhigh_v vref vinn_high_v vg_high_v vout_high_v vdda pd off off off vth integrator
-xhigh_i vref vinn_high_i vg_high_i vout_high_i vdda pd off off off vth integrator
-xhold_v vref vinn_hold_v vg_hold_v vout_hold_v vdda pd off off on vth integrator
-xhold_i vref vinn_hold_i vg_hold_i vout_hold_i vdda pd off off on vth integrator
-xlow_v vref vinn_low_v vg_low_v vout_low_v vdda pd off off off vth integrator
-xlow_i vref vinn_low_i vg_low_i vout_low_i vdda pd off off off vth integrator
-xlowhold_v vref vinn_lowhold_v vg_lowhold_v vout_lowhold_v vdda pd off off on vth integrator
-xlowhold_i vref vinn_lowhold_i vg_lowhold_i vout_lowhold_i vdda pd off off on vth integrator
-vvth vth 0 {vth_level}
+xreset_v vref vinn_reset_v vg_reset_v vout_reset_v vdda pd on on off vth_core integrator
+xreset_i vref vinn_reset_i vg_reset_i vout_reset_i vdda pd on on off vth_core integrator
+xhigh_v vref vinn_high_v vg_high_v vout_high_v vdda pd off off off vth_core integrator
+xhigh_i vref vinn_high_i vg_high_i vout_high_i vdda pd off off off vth_core integrator
+xhold_v vref vinn_hold_v vg_hold_v vout_hold_v vdda pd off off on vth_core integrator
+xhold_i vref vinn_hold_i vg_hold_i vout_hold_i vdda pd off off on vth_core integrator
+xlow_v vref vinn_low_v vg_low_v vout_low_v vdda pd off off off vth_core integrator
+xlow_i vref vinn_low_i vg_low_i vout_low_i vdda pd off off off vth_core integrator
+xlowhold_v vref vinn_lowhold_v vg_lowhold_v vout_lowhold_v vdda pd off off on vth_core integrator
+xlowhold_i vref vinn_lowhold_i vg_lowhold_i vout_lowhold_i vdda pd off off on vth_core integrator
+vvth vth_core 0 {vth_level}
 
 * GAIN LATCH
 * At a DC operating point the gain latch is bistable, so each copy's latch is set by .nodeset
