@@ -63,7 +63,7 @@ On a fresh machine of this project's kind, from the repository's root:
 | Main job: a high-gain and a gain-switched frame at typical, and doc/frame_tt.png | `make main` |
 | Tests | `make test` |
 
-Both install the Python packages of `requirements.txt` and build the corner headers, the sequencer and the drawn core's GDS first. `bash .ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. Longer sweeps are make targets of their own: `make gmid` writes the gm/ID tables under build/gmid, and `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md (20 minutes of wall time and 126 CPU-minutes on 8 cores).
+Both install the Python packages of `requirements.txt` and build the corner headers, the sequencer and the drawn core's GDS first. `bash .ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. Longer sweeps are make targets of their own: `make gmid` writes the gm/ID tables under build/gmid, and `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md (19 minutes of wall time and 119 CPU-minutes on 8 cores).
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction), Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run of signoff/cradig.toml ends `SIGNOFF OPEN`, because the items of `signoff/pending` are still open.
 

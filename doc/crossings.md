@@ -17,10 +17,10 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.088042 | % of FS | ss_cold_lowrc | 0.088042 | 0.088042 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.047245 | % of HG FS | ss_cold_lowrc | 0.047245 | 0.047245 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.087972 | % of FS | ss_cold_lowrc | 0.087972 | 0.087972 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.047244 | % of HG FS | ss_cold_lowrc | 0.047244 | 0.047244 | met on the schematic |
 | mean analog supply current over a frame, from a transient | at most 40 | 28.947 | uA | ss_cold_lowrc | 28.947 | 28.947 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | 0.064067 | nA | ss_cold_lowrc | 0.064067 | 0.064067 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | 0.061374 | nA | ss_cold_lowrc | 0.061374 | 0.061374 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 54.499 | fC | ss_cold_lowrc | 54.499 | 54.499 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.64 | pC | ss_cold_lowrc | 2.64 | 2.64 | met on the schematic |
 | worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 75.035 | deg | ss_cold_lowrc | 75.035 | 90.088 | met on the schematic |
@@ -35,15 +35,15 @@ Figures of each bench:
 |---|---|
 | startup | leak=-2.2009e-11, powerdown_na=0.022009, final=1.0657e-06..1.0657e-06, settled=3.2587e-06..5.427e-06, time_us=1.427..2.2587, unit_ua=1.0657..1.0657 |
 | ota | ugb=9.0458e+06..9.2104e+06, a0_min_db=73.548, ugb_mhz=9.0458, supply_ua=20.941 |
-| loop | latch_errors=0, crossover=8.8563e+05..5.7451e+06, phase=-104.97..-89.912, phase_margin_deg=75.035..90.088, gain_db=35.918, unity_dm=2.1423e+07, phase_dm=-90.334, unity_cm=5.221e+06, phase_cm=-89.075, preamp_gain_db=35.918 |
+| loop | latch_errors=0, crossover=8.8563e+05..5.7451e+06, phase=-104.97..-89.912, phase_margin_deg=75.035..90.088, gain_db=35.918, unity_dm=2.1436e+07, phase_dm=-89.915, unity_cm=5.2208e+06, phase_cm=-88.967, preamp_gain_db=35.918 |
 | switch | s2_ron_max_kohm=1.7169 |
-| gainswitch | vref_level=0.75, vout_before=1.2159, vg_before=0.74912, vout_early=0.77051, vout_late=0.77915, vg_peak=0.93284, vg_lowest=0.74702, step_ratio=31.596, vg_kick_mv=183.72, vg_min_v=0.74702 |
-| offset | set_time=1.0164e-05, vin_strobe=1.2501, vth_strobe=1.25, offset_mv=0.05 |
+| gainswitch | vref_level=0.75, vout_before=1.2159, vg_before=0.74912, vout_early=0.77051, vout_late=0.77915, vg_peak=0.93285, vg_lowest=0.74702, step_ratio=31.596, vg_kick_mv=183.74, vg_min_v=0.74702 |
+| offset | set_time=1.0164e-05, vin_strobe=1.2501, vth_strobe=1.25, offset_mv=0.049 |
 | sh | ron_max=57429, col_low=0.247, col_high=0.78882, hold_low=0.75, hold_high=1.3, error_max=6.9296e-05, hold_before=1, hold_after=1.0001, droop_start=1.2706, droop_end=1.2706, sample_ron_max_kohm=57.429, follower_inl_pct=0.013859, pedestal_mv=0.071, droop_mv=0 |
-| ratio | ratio=32.023 |
-| supply | powerdown_na=0.064067, active_ua=28.947 |
+| ratio | ratio=32.022 |
+| supply | powerdown_na=0.061374, active_ua=28.947 |
 | fullscale | hg_fc=54.499, lg_pc=2.64 |
-| transfer | trip_fc=54.399, error_pct_fs=0.088042, inl_hg_pct_fs=0.047245, worst_point_na=30, frame_cpu_s=89.48 |
+| transfer | trip_fc=54.399, error_pct_fs=0.087972, inl_hg_pct_fs=0.047244, worst_point_na=30, frame_cpu_s=77.65 |
 
 OTA open-loop gain against vout: 0.75 V: 84.6 dB, 1.0 V: 84.9 dB, 1.25 V: 79.8 dB, 1.30 V: 73.5 dB.
 
@@ -53,13 +53,13 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.15628 | % of FS | ss_cold_highrc | 0.15628 | 0.15628 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.058858 | % of HG FS | ss_cold_highrc | 0.058858 | 0.058858 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.15665 | % of FS | ss_cold_highrc | 0.15665 | 0.15665 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.058998 | % of HG FS | ss_cold_highrc | 0.058998 | 0.058998 | met on the schematic |
 | mean analog supply current over a frame, from a transient | at most 40 | 21.394 | uA | ss_cold_highrc | 21.394 | 21.394 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | 0.063978 | nA | ss_cold_highrc | 0.063978 | 0.063978 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | 0.061279 | nA | ss_cold_highrc | 0.061279 | 0.061279 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 71.999 | fC | ss_cold_highrc | 71.999 | 71.999 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.64 | pC | ss_cold_highrc | 2.64 | 2.64 | met on the schematic |
-| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 77.656 | deg | ss_cold_highrc | 77.656 | 90.806 | met on the schematic |
+| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 77.656 | deg | ss_cold_highrc | 77.656 | 91.134 | met on the schematic |
 | bias reaches its current from a supply ramp and from power-down release | at most 10 | 2.4809 | us | ss_cold_highrc | 1.6902 | 2.4809 | met on the schematic |
 | S2 on-resistance, worst over vout 0.75 to 1.35 V | at most 15 | 1.7169 | kOhm | ss_cold_highrc | 1.7169 | 1.7169 | met |
 | sample switch on-resistance, worst over 0.75 to 1.35 V | at most 200 | 57.429 | kOhm | ss_cold_highrc | 57.429 | 57.429 | met on the schematic |
@@ -71,15 +71,15 @@ Figures of each bench:
 |---|---|
 | startup | leak=-2.2008e-11, powerdown_na=0.022008, final=7.84e-07..7.8402e-07, settled=3.4809e-06..5.6902e-06, time_us=1.6902..2.4809, unit_ua=0.784..0.78402 |
 | ota | ugb=5.5611e+06..5.5907e+06, a0_min_db=77.505, ugb_mhz=5.5611, supply_ua=15.337 |
-| loop | latch_errors=0, crossover=6.6771e+05..3.7949e+06, phase=-102.34..-89.616, phase_margin_deg=77.656..90.806, gain_db=36.989, unity_dm=1.3262e+07, phase_dm=-89.194, unity_cm=3.1831e+06, phase_cm=-88.955, preamp_gain_db=36.989 |
+| loop | latch_errors=0, crossover=6.6771e+05..3.7949e+06, phase=-102.34..-89.616, phase_margin_deg=77.656..91.134, gain_db=36.989, unity_dm=1.3267e+07, phase_dm=-88.838, unity_cm=3.183e+06, phase_cm=-88.866, preamp_gain_db=36.989 |
 | switch | s2_ron_max_kohm=1.7169 |
-| gainswitch | vref_level=0.75, vout_before=1.1031, vg_before=0.7489, vout_early=0.76556, vout_late=0.77214, vg_peak=0.92684, vg_lowest=0.74737, step_ratio=31.582, vg_kick_mv=177.93, vg_min_v=0.74737 |
+| gainswitch | vref_level=0.75, vout_before=1.1031, vg_before=0.7489, vout_early=0.76556, vout_late=0.77214, vg_peak=0.92685, vg_lowest=0.74738, step_ratio=31.582, vg_kick_mv=177.94, vg_min_v=0.74738 |
 | offset | set_time=1.0409e-05, vin_strobe=1.2502, vth_strobe=1.25, offset_mv=0.15 |
 | sh | ron_max=57429, col_low=0.247, col_high=0.78882, hold_low=0.75, hold_high=1.3, error_max=6.9296e-05, hold_before=1, hold_after=1.0001, droop_start=1.2705, droop_end=1.2705, sample_ron_max_kohm=57.429, follower_inl_pct=0.013859, pedestal_mv=0.056, droop_mv=0 |
 | ratio | ratio=32.014 |
-| supply | powerdown_na=0.063978, active_ua=21.394 |
+| supply | powerdown_na=0.061279, active_ua=21.394 |
 | fullscale | hg_fc=71.999, lg_pc=2.64 |
-| transfer | trip_fc=71.599, error_pct_fs=0.15628, inl_hg_pct_fs=0.058858, worst_point_na=1.4731, frame_cpu_s=76.24 |
+| transfer | trip_fc=71.599, error_pct_fs=0.15665, inl_hg_pct_fs=0.058998, worst_point_na=1.4731, frame_cpu_s=82.66 |
 
 OTA open-loop gain against vout: 0.75 V: 83.0 dB, 1.0 V: 83.1 dB, 1.25 V: 80.3 dB, 1.30 V: 77.5 dB.
 
@@ -89,13 +89,13 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.090062 | % of FS | ff_hot_lowv_lowrc | 0.090062 | 0.090062 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.044701 | % of HG FS | ff_hot_lowv_lowrc | 0.044701 | 0.044701 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.09006 | % of FS | ff_hot_lowv_lowrc | 0.09006 | 0.09006 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.0447 | % of HG FS | ff_hot_lowv_lowrc | 0.0447 | 0.0447 | met on the schematic |
 | mean analog supply current over a frame, from a transient | at most 40 | 32.802 | uA | ff_hot_lowv_lowrc | 32.802 | 32.802 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | 0.96784 | nA | ff_hot_lowv_lowrc | 0.96784 | 0.96784 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | 0.96786 | nA | ff_hot_lowv_lowrc | 0.96786 | 0.96786 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 54.499 | fC | ff_hot_lowv_lowrc | 54.499 | 54.499 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.5438 | pC | ff_hot_lowv_lowrc | 2.5438 | 2.5438 | met on the schematic |
-| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 77.817 | deg | ff_hot_lowv_lowrc | 77.817 | 90.089 | met on the schematic |
+| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 77.817 | deg | ff_hot_lowv_lowrc | 77.817 | 90.476 | met on the schematic |
 | bias reaches its current from a supply ramp and from power-down release | at most 10 | 1.7174 | us | ff_hot_lowv_lowrc | 0.74377 | 1.7174 | met on the schematic |
 | S2 on-resistance, worst over vout 0.75 to 1.35 V | at most 15 | 0.92901 | kOhm | ff_hot_lowv_lowrc | 0.92901 | 0.92901 | met |
 | sample switch on-resistance, worst over 0.75 to 1.35 V | at most 200 | 13.533 | kOhm | ff_hot_lowv_lowrc | 13.533 | 13.533 | met on the schematic |
@@ -107,15 +107,15 @@ Figures of each bench:
 |---|---|
 | startup | leak=-1.9238e-10, powerdown_na=0.19238, final=1.2886e-06..1.2886e-06, settled=2.7174e-06..4.7438e-06, time_us=0.74377..1.7174, unit_ua=1.2886..1.2887 |
 | ota | ugb=7.4572e+06..7.9114e+06, a0_min_db=49.472, ugb_mhz=7.4572, supply_ua=24.772 |
-| loop | latch_errors=0, crossover=7.4672e+05..4.8489e+06, phase=-102.18..-90.551, phase_margin_deg=77.817..90.089, gain_db=35.244, unity_dm=1.9851e+07, phase_dm=-89.911, unity_cm=2.4846e+06, phase_cm=-88.118, preamp_gain_db=35.244 |
+| loop | latch_errors=0, crossover=7.4672e+05..4.8489e+06, phase=-102.18..-90.551, phase_margin_deg=77.817..90.476, gain_db=35.244, unity_dm=1.9859e+07, phase_dm=-89.524, unity_cm=2.4846e+06, phase_cm=-88.066, preamp_gain_db=35.244 |
 | switch | s2_ron_max_kohm=0.92901 |
-| gainswitch | vref_level=0.75, vout_before=1.2164, vg_before=0.74894, vout_early=0.77055, vout_late=0.7792, vg_peak=1.0276, vg_lowest=0.74596, step_ratio=31.541, vg_kick_mv=278.68, vg_min_v=0.74596 |
+| gainswitch | vref_level=0.75, vout_before=1.2164, vg_before=0.74894, vout_early=0.77055, vout_late=0.7792, vg_peak=1.0276, vg_lowest=0.74596, step_ratio=31.541, vg_kick_mv=278.71, vg_min_v=0.74596 |
 | offset | set_time=9.8851e-06, vin_strobe=1.25, vth_strobe=1.25, offset_mv=-0.05 |
 | sh | ron_max=13533, col_low=0.41025, col_high=0.9511, hold_low=0.75, hold_high=1.3, error_max=8.6206e-05, hold_before=1, hold_after=1.0008, droop_start=1.2715, droop_end=1.2714, sample_ron_max_kohm=13.533, follower_inl_pct=0.017241, pedestal_mv=0.824, droop_mv=-0.084 |
 | ratio | ratio=32.041 |
-| supply | powerdown_na=0.96784, active_ua=32.802 |
+| supply | powerdown_na=0.96786, active_ua=32.802 |
 | fullscale | hg_fc=54.499, lg_pc=2.5438 |
-| transfer | trip_fc=54.276, error_pct_fs=0.090062, inl_hg_pct_fs=0.044701, worst_point_na=1.1167, frame_cpu_s=70.18 |
+| transfer | trip_fc=54.276, error_pct_fs=0.09006, inl_hg_pct_fs=0.0447, worst_point_na=1.1167, frame_cpu_s=79.5 |
 
 OTA open-loop gain against vout: 0.75 V: 81.9 dB, 1.0 V: 82.0 dB, 1.25 V: 61.0 dB, 1.30 V: 49.5 dB.
 
@@ -125,13 +125,13 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.091645 | % of FS | ff_hot_lowv_highrc | 0.091645 | 0.091645 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.049002 | % of HG FS | ff_hot_lowv_highrc | 0.049002 | 0.049002 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.091862 | % of FS | ff_hot_lowv_highrc | 0.091862 | 0.091862 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.048961 | % of HG FS | ff_hot_lowv_highrc | 0.048961 | 0.048961 | met on the schematic |
 | mean analog supply current over a frame, from a transient | at most 40 | 24.344 | uA | ff_hot_lowv_highrc | 24.344 | 24.344 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | 0.96781 | nA | ff_hot_lowv_highrc | 0.96781 | 0.96781 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | 0.96784 | nA | ff_hot_lowv_highrc | 0.96784 | 0.96784 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 71.499 | fC | ff_hot_lowv_highrc | 71.499 | 71.499 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.64 | pC | ff_hot_lowv_highrc | 2.64 | 2.64 | met on the schematic |
-| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 79.628 | deg | ff_hot_lowv_highrc | 79.628 | 90.752 | met on the schematic |
+| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 79.628 | deg | ff_hot_lowv_highrc | 79.628 | 91.078 | met on the schematic |
 | bias reaches its current from a supply ramp and from power-down release | at most 10 | 1.8844 | us | ff_hot_lowv_highrc | 0.90794 | 1.8844 | met on the schematic |
 | S2 on-resistance, worst over vout 0.75 to 1.35 V | at most 15 | 0.92901 | kOhm | ff_hot_lowv_highrc | 0.92901 | 0.92901 | met |
 | sample switch on-resistance, worst over 0.75 to 1.35 V | at most 200 | 13.533 | kOhm | ff_hot_lowv_highrc | 13.533 | 13.533 | met on the schematic |
@@ -143,15 +143,15 @@ Figures of each bench:
 |---|---|
 | startup | leak=-1.9238e-10, powerdown_na=0.19238, final=9.563e-07..9.5631e-07, settled=2.8844e-06..4.9079e-06, time_us=0.90794..1.8844, unit_ua=0.9563..0.95631 |
 | ota | ugb=4.6272e+06..4.7368e+06, a0_min_db=60.285, ugb_mhz=4.6272, supply_ua=18.269 |
-| loop | latch_errors=0, crossover=5.5784e+05..3.1832e+06, phase=-100.37..-90.755, phase_margin_deg=79.628..90.752, gain_db=36.299, unity_dm=1.2215e+07, phase_dm=-89.248, unity_cm=1.2647e+06, phase_cm=-88.142, preamp_gain_db=36.299 |
+| loop | latch_errors=0, crossover=5.5784e+05..3.1832e+06, phase=-100.37..-90.755, phase_margin_deg=79.628..91.078, gain_db=36.299, unity_dm=1.2219e+07, phase_dm=-88.922, unity_cm=1.2647e+06, phase_cm=-88.107, preamp_gain_db=36.299 |
 | switch | s2_ron_max_kohm=0.92901 |
-| gainswitch | vref_level=0.75, vout_before=1.1032, vg_before=0.74869, vout_early=0.76559, vout_late=0.77217, vg_peak=0.98143, vg_lowest=0.74651, step_ratio=31.544, vg_kick_mv=232.74, vg_min_v=0.74651 |
+| gainswitch | vref_level=0.75, vout_before=1.1032, vg_before=0.74869, vout_early=0.76559, vout_late=0.77217, vg_peak=0.98145, vg_lowest=0.74651, step_ratio=31.544, vg_kick_mv=232.76, vg_min_v=0.74651 |
 | offset | set_time=1.0135e-05, vin_strobe=1.2501, vth_strobe=1.25, offset_mv=0.05 |
 | sh | ron_max=13533, col_low=0.41025, col_high=0.9511, hold_low=0.75, hold_high=1.3, error_max=8.6206e-05, hold_before=1, hold_after=1.0006, droop_start=1.2712, droop_end=1.2711, sample_ron_max_kohm=13.533, follower_inl_pct=0.017241, pedestal_mv=0.649, droop_mv=-0.065 |
 | ratio | ratio=32.035 |
-| supply | powerdown_na=0.96781, active_ua=24.344 |
+| supply | powerdown_na=0.96784, active_ua=24.344 |
 | fullscale | hg_fc=71.499, lg_pc=2.64 |
-| transfer | trip_fc=71.437, error_pct_fs=0.091645, inl_hg_pct_fs=0.049002, worst_point_na=1.4951, frame_cpu_s=73.71 |
+| transfer | trip_fc=71.437, error_pct_fs=0.091862, inl_hg_pct_fs=0.048961, worst_point_na=1.4951, frame_cpu_s=74.78 |
 
 OTA open-loop gain against vout: 0.75 V: 80.4 dB, 1.0 V: 80.5 dB, 1.25 V: 70.5 dB, 1.30 V: 60.3 dB.
 
@@ -161,13 +161,13 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.079189 | % of FS | tt_hot_lowv | 0.079189 | 0.079189 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.064103 | % of HG FS | tt_hot_lowv | 0.064103 | 0.064103 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.079066 | % of FS | tt_hot_lowv | 0.079066 | 0.079066 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.064016 | % of HG FS | tt_hot_lowv | 0.064016 | 0.064016 | met on the schematic |
 | mean analog supply current over a frame, from a transient | at most 40 | 29.508 | uA | tt_hot_lowv | 29.508 | 29.508 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | 0.36273 | nA | tt_hot_lowv | 0.36273 | 0.36273 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | 0.36259 | nA | tt_hot_lowv | 0.36259 | 0.36259 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 62.499 | fC | tt_hot_lowv | 62.499 | 62.499 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.64 | pC | tt_hot_lowv | 2.64 | 2.64 | met on the schematic |
-| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 78.095 | deg | tt_hot_lowv | 78.095 | 90.559 | met on the schematic |
+| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 78.095 | deg | tt_hot_lowv | 78.095 | 90.921 | met on the schematic |
 | bias reaches its current from a supply ramp and from power-down release | at most 10 | 1.8282 | us | tt_hot_lowv | 0.82621 | 1.8282 | met on the schematic |
 | S2 on-resistance, worst over vout 0.75 to 1.35 V | at most 15 | 1.0916 | kOhm | tt_hot_lowv | 1.0916 | 1.0916 | met |
 | sample switch on-resistance, worst over 0.75 to 1.35 V | at most 200 | 18.058 | kOhm | tt_hot_lowv | 18.058 | 18.058 | met on the schematic |
@@ -179,15 +179,15 @@ Figures of each bench:
 |---|---|
 | startup | leak=-1.6221e-10, powerdown_na=0.16221, final=1.1389e-06..1.1389e-06, settled=2.8282e-06..4.8262e-06, time_us=0.82621..1.8282, unit_ua=1.1389..1.1389 |
 | ota | ugb=6.2084e+06..6.5546e+06, a0_min_db=50.862, ugb_mhz=6.2084, supply_ua=22.079 |
-| loop | latch_errors=0, crossover=6.9556e+05..4.1998e+06, phase=-101.9..-90.237, phase_margin_deg=78.095..90.559, gain_db=36.057, unity_dm=1.5693e+07, phase_dm=-89.44, unity_cm=2.5817e+06, phase_cm=-88.408, preamp_gain_db=36.057 |
+| loop | latch_errors=0, crossover=6.9556e+05..4.1998e+06, phase=-101.9..-90.237, phase_margin_deg=78.095..90.921, gain_db=36.057, unity_dm=1.5699e+07, phase_dm=-89.08, unity_cm=2.5816e+06, phase_cm=-88.345, preamp_gain_db=36.057 |
 | switch | s2_ron_max_kohm=1.0916 |
-| gainswitch | vref_level=0.75, vout_before=1.1546, vg_before=0.74892, vout_early=0.76784, vout_late=0.77537, vg_peak=0.99491, vg_lowest=0.74607, step_ratio=31.571, vg_kick_mv=245.99, vg_min_v=0.74607 |
+| gainswitch | vref_level=0.75, vout_before=1.1546, vg_before=0.74892, vout_early=0.76784, vout_late=0.77537, vg_peak=0.99493, vg_lowest=0.74607, step_ratio=31.571, vg_kick_mv=246.01, vg_min_v=0.74607 |
 | offset | set_time=1.0137e-05, vin_strobe=1.2501, vth_strobe=1.25, offset_mv=0.05 |
 | sh | ron_max=18058, col_low=0.3827, col_high=0.92367, hold_low=0.75, hold_high=1.3, error_max=6.2252e-05, hold_before=1, hold_after=1.0006, droop_start=1.2711, droop_end=1.2711, sample_ron_max_kohm=18.058, follower_inl_pct=0.01245, pedestal_mv=0.559, droop_mv=-0.046 |
-| ratio | ratio=32.038 |
-| supply | powerdown_na=0.36273, active_ua=29.508 |
+| ratio | ratio=32.045 |
+| supply | powerdown_na=0.36259, active_ua=29.508 |
 | fullscale | hg_fc=62.499, lg_pc=2.64 |
-| transfer | trip_fc=62.657, error_pct_fs=0.079189, inl_hg_pct_fs=0.064103, worst_point_na=1.2891, frame_cpu_s=71.51 |
+| transfer | trip_fc=62.657, error_pct_fs=0.079066, inl_hg_pct_fs=0.064016, worst_point_na=1.2891, frame_cpu_s=66.7 |
 
 OTA open-loop gain against vout: 0.75 V: 82.8 dB, 1.0 V: 82.9 dB, 1.25 V: 62.6 dB, 1.30 V: 50.9 dB.
 
@@ -197,13 +197,13 @@ Rows, as signoff judged them at this corner:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.2034 | % of FS | ff_cold_highv | 0.2034 | 0.2034 | met on the schematic |
-| high-gain transfer, endpoint fit | at most 0.3 | 0.133 | % of HG FS | ff_cold_highv | 0.133 | 0.133 | met on the schematic |
-| mean analog supply current over a frame, from a transient | at most 40 | 22.005 | uA | ff_cold_highv | 22.005 | 22.005 | met on the schematic |
-| analog supply current in power-down, from a transient | at most 100 | -0.20207 | nA | ff_cold_highv | -0.20207 | -0.20207 | met on the schematic |
+| 20 pA to 30 nA of total input current, nominal ratio 32, dark-frame offset and flat-field gain for each gain at that corner, worst point against the full scale of the gain in use | at most 1 | 0.20361 | % of FS | ff_cold_highv | 0.20361 | 0.20361 | met on the schematic |
+| high-gain transfer, endpoint fit | at most 0.3 | 0.13307 | % of HG FS | ff_cold_highv | 0.13307 | 0.13307 | met on the schematic |
+| mean analog supply current over a frame, from a transient | at most 40 | 22.006 | uA | ff_cold_highv | 22.006 | 22.006 | met on the schematic |
+| analog supply current in power-down, from a transient | at most 100 | -0.20214 | nA | ff_cold_highv | -0.20214 | -0.20214 | met on the schematic |
 | charge at which the gain bit sets | at least 50 | 62.999 | fC | ff_cold_highv | 62.999 | 62.999 | met on the schematic |
 | largest charge that low gain converts within the transfer limit | at least 1.6 | 2.64 | pC | ff_cold_highv | 2.64 | 2.64 | met on the schematic |
-| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 78.921 | deg | ff_cold_highv | 78.921 | 90.725 | met on the schematic |
+| worst loop of the OTA in reset, high and low gain, and of the comparator preamplifier in auto-zero | at least 60 | 78.921 | deg | ff_cold_highv | 78.921 | 91.102 | met on the schematic |
 | bias reaches its current from a supply ramp and from power-down release | at most 10 | 1.9262 | us | ff_cold_highv | 1.0213 | 1.9262 | met on the schematic |
 | S2 on-resistance, worst over vout 0.75 to 1.35 V | at most 15 | 0.64982 | kOhm | ff_cold_highv | 0.64982 | 0.64982 | met |
 | sample switch on-resistance, worst over 0.75 to 1.35 V | at most 200 | 9.7691 | kOhm | ff_cold_highv | 9.7691 | 9.7691 | met on the schematic |
@@ -215,14 +215,14 @@ Figures of each bench:
 |---|---|
 | startup | leak=-2.7346e-11, powerdown_na=0.027346, final=8.4446e-07..8.4448e-07, settled=2.9261e-06..5.0213e-06, time_us=1.0213..1.9262, unit_ua=0.84446..0.84448 |
 | ota | ugb=5.9638e+06..5.9664e+06, a0_min_db=79.807, ugb_mhz=5.9638, supply_ua=16.087 |
-| loop | latch_errors=0, crossover=6.32e+05..3.871e+06, phase=-101.08..-91.157, phase_margin_deg=78.921..90.725, gain_db=36.06, unity_dm=1.649e+07, phase_dm=-89.275, unity_cm=2.1669e+06, phase_cm=-88.336, preamp_gain_db=36.06 |
+| loop | latch_errors=0, crossover=6.32e+05..3.871e+06, phase=-101.08..-91.157, phase_margin_deg=78.921..91.102, gain_db=36.06, unity_dm=1.6496e+07, phase_dm=-88.898, unity_cm=2.1668e+06, phase_cm=-88.284, preamp_gain_db=36.06 |
 | switch | s2_ron_max_kohm=0.64982 |
-| gainswitch | vref_level=0.75, vout_before=1.1544, vg_before=0.74881, vout_early=0.76783, vout_late=0.77535, vg_peak=1.0121, vg_lowest=0.74455, step_ratio=31.533, vg_kick_mv=263.26, vg_min_v=0.74455 |
+| gainswitch | vref_level=0.75, vout_before=1.1544, vg_before=0.74881, vout_early=0.76783, vout_late=0.77535, vg_peak=1.0121, vg_lowest=0.74455, step_ratio=31.533, vg_kick_mv=263.29, vg_min_v=0.74455 |
 | offset | set_time=9.884e-06, vin_strobe=1.25, vth_strobe=1.25, offset_mv=-0.05 |
 | sh | ron_max=9769.1, col_low=0.30134, col_high=0.84354, hold_low=0.75, hold_high=1.3, error_max=5.0956e-05, hold_before=1, hold_after=1.0003, droop_start=1.2708, droop_end=1.2708, sample_ron_max_kohm=9.7691, follower_inl_pct=0.010191, pedestal_mv=0.281, droop_mv=0 |
 | ratio | ratio=32.02 |
-| supply | powerdown_na=-0.20207, active_ua=22.005 |
+| supply | powerdown_na=-0.20214, active_ua=22.006 |
 | fullscale | hg_fc=62.999, lg_pc=2.64 |
-| transfer | trip_fc=62.399, error_pct_fs=0.2034, inl_hg_pct_fs=0.133, worst_point_na=1.306, frame_cpu_s=84.84 |
+| transfer | trip_fc=62.399, error_pct_fs=0.20361, inl_hg_pct_fs=0.13307, worst_point_na=1.306, frame_cpu_s=80.22 |
 
 OTA open-loop gain against vout: 0.75 V: 79.8 dB, 1.0 V: 80.4 dB, 1.25 V: 80.1 dB, 1.30 V: 79.9 dB.
