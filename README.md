@@ -21,15 +21,15 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
 
 ## Results
 
-Figures are from `signoff run` on both configurations in a `bash .ci/run` on a clean clone of commit 4fe5e71 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
+Figures are from `signoff run` on both configurations in a `bash .ci/run` on a clean clone of commit df27081 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Frame charge error (whole channel from power-down) | at most 3 % | 2.75 % | tt | extracted core |
 | Gain-switched frame against high-gain frame | at most 2 % | 0.31 % | slow | extracted core |
-| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.156 % of FS | slow | extracted core |
+| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.157 % of FS | slow | extracted core |
 | High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.059 % | slow | extracted core |
-| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.956 to 32.090 | tt | extracted core |
+| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.956 to 32.092 | tt | extracted core |
 | Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.968 to 32.079 | tt | extracted core |
 | Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -2.47 to 2.41 mV | fast | extracted core |
 | Wake-up from power-down | at most 20 us | 12.6 us | every corner | extracted core |
@@ -71,7 +71,7 @@ Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone (commit 4fe5e71, 8 cores) took 1216 s of wall time and 144 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1152 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
+A whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 
 ## Layout of the repository
 
