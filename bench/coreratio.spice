@@ -9,7 +9,7 @@ CRADIG core alone: charge moved by one output step at low gain against high gain
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
-xbias vdda 0 pd nb pb ncas pcas cradig_bias
+xbias vdda 0 pd nb pb cradig_bias
 
 * STIMULUS
 * The summing node is held at vref, as the OTA holds it, and its source current is the charge

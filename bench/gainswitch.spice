@@ -28,8 +28,8 @@ rpd pd_source pd 1k
 vlight light 0 5
 
 * DUT
-xbias vdda 0 pd nb pb ncas pcas cradig_bias
-xota vref vg vout vdda 0 nb pb ncas pcas cradig_ota
+xbias vdda 0 pd nb pb cradig_bias
+xota vref vg vout vdda 0 nb pb cradig_ota
 xbank vg vout plate_a plate_b 0 cradig_capbank
 xswitches vg vout vref plate_a plate_b cmp rst az win pd latched_gain vdda 0 cradig_switches
 xphotodiode vg 0 light photodiode

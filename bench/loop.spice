@@ -18,8 +18,8 @@ vcontrol_off off 0 0
 * OTA, core and loads. Each configuration is built twice, one copy for the voltage injection
 * and one for the current injection.
 .subckt integrator vref vinn vg vout vdda pd rst rld smp vth
-xbias vdda 0 pd nb pb ncas pcas cradig_bias
-xota vref vinn vout vdda 0 nb pb ncas pcas cradig_ota
+xbias vdda 0 pd nb pb cradig_bias
+xota vref vinn vout vdda 0 nb pb cradig_ota
 xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
 xphotodiode vg 0 0 photodiode
 xload vg vout rld vdda 0 cradig_load
@@ -105,7 +105,7 @@ vdc_lowhold_i vout_lowhold_i dc_lowhold_i 0.5
 ldc_lowhold_i dc_lowhold_i vg_lowhold_i 1e12
 
 * PREAMPLIFIER SUPPLIES
-xbias_preamp vdda 0 pd nb pb_preamp ncas_preamp pcas_preamp cradig_bias
+xbias_preamp vdda 0 pd nb pb_preamp cradig_bias
 
 * PREAMPLIFIER STIMULUS
 vlow low 0 0

@@ -7,7 +7,7 @@ CRADIG comparator offset after auto-zero
 * SUPPLIES
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-xbias vdda vssa pd nb pb ncas pcas cradig_bias
+xbias vdda vssa pd nb pb cradig_bias
 
 * STIMULUS
 * Sequencer outputs follow the rising clk edge by 0.5 ns, as from a flip-flop.

@@ -11,8 +11,8 @@ vbase base 0 0.75
 vtarget target 0 0.75
 
 * DUT
-xbias vdda 0 pd nb pb ncas pcas cradig_bias
-xota vinp vinn out vdda 0 nb pb ncas pcas cradig_ota
+xbias vdda 0 pd nb pb cradig_bias
+xota vinp vinn out vdda 0 nb pb cradig_ota
 
 * LOADS
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

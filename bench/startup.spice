@@ -16,10 +16,10 @@ vpd_ramp pd_low 0 0
 rpd_ramp pd_low pd_ramp 1k
 
 * DUT
-xbias_ramp vdda_ramp 0 pd_ramp nb_ramp pb_ramp ncas_ramp pcas_ramp cradig_bias
-xota_ramp ref out_ramp out_ramp vdda_ramp 0 nb_ramp pb_ramp ncas_ramp pcas_ramp cradig_ota
-xbias_release vdda 0 pd_release nb_release pb_release ncas_release pcas_release cradig_bias
-xota_release ref out_release out_release vdda 0 nb_release pb_release ncas_release pcas_release cradig_ota
+xbias_ramp vdda_ramp 0 pd_ramp nb_ramp pb_ramp cradig_bias
+xota_ramp ref out_ramp out_ramp vdda_ramp 0 nb_ramp pb_ramp cradig_ota
+xbias_release vdda 0 pd_release nb_release pb_release cradig_bias
+xota_release ref out_release out_release vdda 0 nb_release pb_release cradig_ota
 
 * LOADS
 cout_ramp out_ramp 0 2.15p

@@ -25,8 +25,8 @@ vvdda vdda 0 {{vdd}}
 vpd pd 0 0
 vvref vref 0 dc 0.75 ac 1
 vvth vth 0 1.25
-xbias vdda 0 pd nb pb ncas pcas cradig_bias
-xota vref vg vout vdda 0 nb pb ncas pcas cradig_ota
+xbias vdda 0 pd nb pb cradig_bias
+xota vref vg vout vdda 0 nb pb cradig_ota
 xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
 xphotodiode vg 0 0 photodiode
 xload vg vout rld vdda 0 cradig_load

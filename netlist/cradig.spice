@@ -1,7 +1,7 @@
 .subckt cradig iin vref vth col latched_gain clk rst rld az win smp pd vdda vssa
 * BIAS
-xbias vdda vssa pd nb pb ncas pcas cradig_bias
+xbias vdda vssa pd nb pb cradig_bias
 
 * CHANNEL
-xchannel iin vref vth col latched_gain clk rst rld az win smp pd vdda vssa nb pb ncas pcas cradig_channel
+xchannel iin vref vth col latched_gain clk rst rld az win smp pd vdda vssa nb pb cradig_channel
 .ends

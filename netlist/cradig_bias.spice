@@ -1,4 +1,4 @@
-.subckt cradig_bias vdda vssa pd nb pb ncas pcas
+.subckt cradig_bias vdda vssa pd nb pb
 
 * POWER-DOWN BUFFER
 xmi1p pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter, L 0.5 for low leakage
@@ -24,15 +24,9 @@ xm19 pb kick core vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * OUTPUTS
 xm7 nb pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10.5, L 2, unit source
 xm8 nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13, L 2, unit sink as diode
-xm9 ncas pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10.5, L 4 for half the unit
-xm10 ncas ncas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 4.4, L 16 puts ncas near 0.95 V
-xm11 pcas nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13, L 4 for half the unit
-xm12 pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 3.8, L 7 leaves 0.2 to 0.3 V on the folding sources
 
 * POWER-DOWN CLAMPS
 xm13 pb pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, L 0.5 for low leakage
-xm14 pcas pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, L 0.5 for low leakage
 xm15 core pd_buf vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, L 0.5 for low leakage
 xm16 nb pd_buf vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, L 0.5 for low leakage
-xm17 ncas pd_buf vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, L 0.5 for low leakage
 .ends cradig_bias

@@ -1,6 +1,6 @@
-.subckt cradig_channel iin vref vth col latched_gain clk rst rld az win smp pd vdda vssa nb pb ncas pcas
+.subckt cradig_channel iin vref vth col latched_gain clk rst rld az win smp pd vdda vssa nb pb
 * INTEGRATOR
-xota vref iin vout vdda vssa nb pb ncas pcas cradig_ota
+xota vref iin vout vdda vssa nb pb cradig_ota
 xcore iin vout vref vth clk rst az win pd latched_gain vdda vssa nb cradig_core
 
 * LOADS ON VOUT

@@ -1,4 +1,12 @@
-.subckt cradig_ota vinp vinn out vdda vssa nb pb ncas pcas
+.subckt cradig_ota vinp vinn out vdda vssa nb pb
+
+* CASCODE BIAS
+* Each OTA makes its own cascode gates from mirrored current. Shared across a column, the
+* 0.5 uA branches would take 10 to 15 us to slew eight channels' cascode gates.
+xm13 ncas pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10.5, L 4 for half the unit
+xm14 ncas ncas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 4.4, L 16 puts ncas near 0.95 V
+xm15 pcas nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13, L 4 for half the unit
+xm16 pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 3.8, L 7 leaves 0.2 to 0.3 V on the folding sources
 
 * INPUT PAIR
 xm1 drain_p vinp tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 25, L 1, lvt keeps 0.2 V on the tail at slow

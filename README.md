@@ -15,7 +15,7 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
       +--[ reset switch ]-----+   latched_gain
                               |              v
                               +--> S/H: switch, 1 pF, follower --> col (2 pF)
- bias: beta multiplier, start-up, power-down --> nb pb ncas pcas
+ bias: beta multiplier, start-up, power-down --> nb pb (each OTA makes its own ncas pcas)
  sequencer (SystemVerilog, vccd): pd rst rld az win smp gain valid ready  <-- clk rst_n pd_req start
 ```
 
