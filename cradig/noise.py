@@ -13,9 +13,8 @@ from . import runner
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-UNIT = 125e-15
-INPUT_CAPACITANCE = 0.6e-12          # photodiode 0.5 pF and the wiring on vg
 HOLD = 1e-12
+PROBE_FREQUENCY = 10e3
 LOW_FREQUENCY = 1e3                  # noise slower than 50 frames is left to the dark frame
 
 COMMON = """.include {header}
@@ -74,6 +73,33 @@ print onoise_total > noise.txt
 """
 
 
+# Each of vg and vout is driven in turn while the other is held by its source. The current that
+# vg draws is its whole capacitance, and the current that vout drives into the held vg is the
+# feedback capacitance alone, which the OTA's own output current does not reach. vref, the noise
+# analyses' input, is held still.
+CAPACITANCE = """* CRADIG capacitance on vg, high gain, integrating
+{common}
+vrst rst 0 0
+vrld rld 0 0
+vvout vout_drive 0 dc 1.25 ac 0
+rvout vout_drive vout 1
+vvg vg_drive 0 dc 0.75 ac 1
+rvg vg_drive vg 1
+.control
+{latch}
+alter vvref acmag=0
+ac lin 1 {frequency} {frequency}
+let total = -imag(i(vvg))/(2*pi*{frequency})
+alter vvg acmag=0
+alter vvout acmag=1
+ac lin 1 {frequency} {frequency}
+let feedback = imag(i(vvg))/(2*pi*{frequency})
+print ac1.total ac2.feedback > capacitance.txt
+.endc
+.end
+"""
+
+
 def latch_nodes(netlist):
     """The gain latch's nodes: flat names in an extracted core, which labels them, else hierarchical."""
     separator = "_" if "xswitches_low_gain" in Path(netlist).read_text() else "."
@@ -110,13 +136,33 @@ def latch(path, vdd):
     return values, held
 
 
-def electrons(reset_volts, integration_volts, temp):
-    """Input-referred charge noise in electrons rms: reset sample, integration and hold kT/C."""
+def capacitances(path):
+    """Input capacitance on vg (to ground) and feedback capacitance (vg to vout), farad."""
+    text = path.read_text()
+    values = {}
+    for name in ("total", "feedback"):
+        found = re.search(rf"^(?:ac\d+\.)*{name}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise NoiseError(f"{path} holds no {name}")
+        values[name] = float(found[1])
+    feedback, total_capacitance = values["feedback"], values["total"]
+    if not (math.isfinite(feedback) and math.isfinite(total_capacitance)) or not 0 < feedback < total_capacitance:
+        raise NoiseError(f"{path}: capacitances {total_capacitance} and {feedback} F do not fit a CTIA")
+    return total_capacitance - feedback, feedback
+
+
+def electrons(reset_volts, integration_volts, temp, input_capacitance, feedback_capacitance):
+    """Input-referred charge noise in electrons rms: reset sample, integration and hold kT/C.
+
+    The reset noise on vg is left on the input capacitance when the reset switch opens (Bechen et al.,
+    Noise Considerations of Integrators for Current Readout Circuits, Sect. 2.1, Eq. 9), and the
+    output noise of integration and of the hold is referred back through the feedback capacitance.
+    """
     kelvin = temp + 273.15
     parts = {
-        "reset_e_rms": INPUT_CAPACITANCE * reset_volts / ELECTRON,
-        "integration_e_rms": UNIT * integration_volts / ELECTRON,
-        "hold_e_rms": UNIT * math.sqrt(BOLTZMANN * kelvin / HOLD) / ELECTRON,
+        "reset_e_rms": input_capacitance * reset_volts / ELECTRON,
+        "integration_e_rms": feedback_capacitance * integration_volts / ELECTRON,
+        "hold_e_rms": feedback_capacitance * math.sqrt(BOLTZMANN * kelvin / HOLD) / ELECTRON,
     }
     parts["input_e_rms"] = math.sqrt(sum(value**2 for value in parts.values()))
     return parts
@@ -130,9 +176,13 @@ def main():
     control = LATCH.format(low_gain=low_gain, high_gain=high_gain)
     jobs = [(setting["folder"] / name, deck.format(common=common, latch=control, low=LOW_FREQUENCY), "noise.txt")
             for name, deck in (("reset", RESET), ("integration", INTEGRATION))]
-    reset, integration = (total(path) for path in runner.run_all(jobs, workers=2))
+    jobs.append((setting["folder"] / "capacitance", CAPACITANCE.format(common=common, latch=control, frequency=PROBE_FREQUENCY),
+                 "capacitance.txt"))
+    noise_paths = runner.run_all(jobs, workers=3)
+    reset, integration = (total(path) for path in noise_paths[:2])
+    input_capacitance, feedback_capacitance = capacitances(noise_paths[2])
     errors = 0
-    for name in ("reset", "integration"):
+    for name in ("reset", "integration", "capacitance"):
         values, held = latch(setting["folder"] / name / "latch.txt", setting["vdd"])
         print(f"{name}_latch_low_gain_v = {values['low_gain']:.4g}")
         print(f"{name}_latch_high_gain_v = {values['high_gain']:.4g}")
@@ -143,7 +193,9 @@ def main():
         return 1
     print(f"reset_vg_uv_rms = {reset * 1e6:.5g}")
     print(f"integration_vout_uv_rms = {integration * 1e6:.5g}")
-    for key, value in electrons(reset, integration, setting["temp"]).items():
+    print(f"input_capacitance_ff = {input_capacitance * 1e15:.5g}")
+    print(f"feedback_capacitance_ff = {feedback_capacitance * 1e15:.5g}")
+    for key, value in electrons(reset, integration, setting["temp"], input_capacitance, feedback_capacitance).items():
         print(f"{key} = {value:.5g}")
     return 0
 

@@ -9,8 +9,8 @@ xm15 pcas nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xm16 pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 3.8, L 7 leaves 0.2 to 0.3 V on the folding sources
 
 * INPUT PAIR
-xm1 drain_p vinp tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 25, L 1, lvt keeps 0.2 V on the tail at slow
-xm2 drain_n vinn tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 25, L 1, lvt keeps 0.2 V on the tail at slow
+xm1 drain_p vinp tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 23, L 1, half the gate area adds 64 fF less to vg
+xm2 drain_n vinn tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 23, L 1, half the gate area adds 64 fF less to vg
 xm0 tail nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 13, L 2, 8 x unit sink
 
 * PAIR CASCODES
@@ -29,6 +29,6 @@ xm7 mirror ncas source_p vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.
 xm8 out ncas source_n vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20, L 1, wide-swing cascode
 
 * MIRROR
-xm9 source_p mirror vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 2 for output resistance
-xm10 source_n mirror vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 2 for output resistance
+xm9 source_p mirror vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=6 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 8, L 6 for low 1/f and thermal noise
+xm10 source_n mirror vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=6 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 8, L 6 for low 1/f and thermal noise
 .ends cradig_ota

@@ -51,3 +51,14 @@ Failures met while drawing the core (layout/) and simulating its extraction. The
 ## Crossings
 
 `make crossings` ran each block's shortest bench at six crossings of the supply, temperature and passive ranges (doc/crossings.md). Every row held at every crossing, so no block was changed and no crossing became a row. The OTA's open-loop gain is the one plan figure missed there: at ff, 1.7 V, 85 C it falls to 61 dB at vout 1.25 V and 49.5 dB at 1.30 V with low passives (60.3 dB at 1.30 V with high passives), against the plan's 74 dB. The high-gain output stops near vth, so the transfer rows hold at that crossing (0.090% of FS, INL 0.045%).
+
+## Noise estimate
+
+The noise row is a stretch row, an estimate from schematic .noise with the extracted core and the sampled kT/C of the hold, at tt (bench noise). Each attempt below was run with `signoff sim signoff/cradig.toml noise --corner tt`, and the loop and OTA benches at slow and fast checked that no row moved past its limit.
+
+- **The estimate used a typed input capacitance.** The reset term took 0.6 pF for the capacitance on vg and the nominal 125 fF unit for the feedback. The bench now measures both by AC at the operating point (658 fF and 126.2 fF at tt), which raised the estimate from 446 to about 475 e- rms.
+- **The reset switch's own noise sets a floor.** The per-device breakdown of the reset phase put 61 uV of the 93 uV on vg in the reset switch. With the OTA's output held by a large load, that switch leaves about kT/C of the input capacitance on vg whatever its resistance (Bechen et al., Noise Considerations of Integrators for Current Readout Circuits, Sect. 2.1, Eq. 7). This is about 230 e- rms on its own, more than the 200 e- of the stretch row, so the row can't be met with one sample a frame. Correlated double sampling of the reset level would remove it.
+- **Attempt 1, the OTA's NMOS mirror.** The mirror (W=4, L=2) gave 179 uV each of the 349 uV of integration noise, 134 uV of it 1/f. At L=6 (gm/ID 8) integration noise fell to 284 uV and the estimate to 423 e-. L=8 gave 280 uV but phase margin fell to 66.9 deg at fast; L=6 keeps 71 deg.
+- **Attempt 2, a larger dedicated load.** 4 pF in place of 2 pF cut the integration noise from 280 to 206 uV, but the ramp lag doubles with it, and frame_charge (2.75% against 3% at tt, taken without flat-field) would then miss. 3 pF leaves too little margin as well. The load stays at 2 pF.
+- **Attempt 3, the input pair's gate area.** The pair added about 127 fF to vg at W=40. At W=20 (gm/ID 23) the input capacitance falls to 594 fF, the integration noise to 275 uV and the estimate to 398 e- rms, with A0 of 76.6 dB at slow and phase margin of 72.5 deg at fast.
+- **The reset-only load's switch.** A wider switch (W=8) changed the reset noise by under 1%, and a narrow one raised it by 17%. It stays at W=2.
