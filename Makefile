@@ -48,6 +48,16 @@ $(BUILD)/gds/cradig_core.gds: $(wildcard layout/*.py) netlist/cradig_switches.sp
 doc/core_layout.png: $(BUILD)/gds/cradig_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< cradig_core $@
 
+# LOGIC
+# The sequencer's testbench and reset test in Icarus, and its run through the stock OpenROAD flow.
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +72,35 @@ main: all
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# COLUMN
+# The column bench at slow, outside CI, recorded in doc/column_slow.md.
+.PHONY: column-slow
+column-slow: all
+	$(PYTHON) tools/column_run.py slow $(BUILD)/column_slow doc/column_slow.md
+
+# MODEL
+# Records of the model at tt, slow and fast, written to doc/ with their checks, failed or not.
+# Each run of model-parameters has signoff simulate the blocks again for the model's parameters.
+# signoff sim exits 1 when model_hg_inl is missed as well as when a run fails, so its status is
+# left to the records, which fail on a corner whose parameter file is missing.
+MODEL_RUNS := $(BUILD)/model
+
+.PHONY: model-parameters model-curve model-ratio model-inl
+model-parameters: all
+	for corner in tt slow fast; do \
+		rm -rf $(MODEL_RUNS)/$$corner; \
+		signoff sim $(CONFIG) modelcurve --corner $$corner --out $(MODEL_RUNS)/$$corner; \
+	done
+
+model-curve: model-parameters
+	$(PYTHON) tools/model_records.py curve $(MODEL_RUNS)
+
+model-ratio: model-parameters
+	$(PYTHON) tools/model_records.py ratio $(MODEL_RUNS)
+
+model-inl: model-parameters
+	$(PYTHON) tools/model_records.py inl $(MODEL_RUNS)
 
 # SIGN-OFF
 signoff: all

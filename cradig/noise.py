@@ -1,4 +1,4 @@
-"""Noise estimate at high gain in the dark: OTA noise from .noise in reset and in integration, plus the hold's kT/C.
+"""Noise estimate at high gain in the dark: circuit noise from .noise in reset and in integration, and the hold's kT/C from the model.
 
 Run by signoff as a command bench; prints input_e_rms. ngspice devices are silent in a transient, so
 this is an estimate from small-signal noise, and is labelled so wherever it is quoted.
@@ -9,9 +9,10 @@ import re
 import sys
 from pathlib import Path
 
+from model import cradig_model
+
 from . import runner
 
-BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 HOLD = 1e-12
 PROBE_FREQUENCY = 10e3
@@ -158,11 +159,10 @@ def electrons(reset_volts, integration_volts, temp, input_capacitance, feedback_
     Noise Considerations of Integrators for Current Readout Circuits, Sect. 2.1, Eq. 9), and the
     output noise of integration and of the hold is referred back through the feedback capacitance.
     """
-    kelvin = temp + 273.15
     parts = {
         "reset_e_rms": input_capacitance * reset_volts / ELECTRON,
         "integration_e_rms": feedback_capacitance * integration_volts / ELECTRON,
-        "hold_e_rms": feedback_capacitance * math.sqrt(BOLTZMANN * kelvin / HOLD) / ELECTRON,
+        "hold_e_rms": cradig_model.hold_e_rms(feedback_capacitance, HOLD, temp),
     }
     parts["input_e_rms"] = math.sqrt(sum(value**2 for value in parts.values()))
     return parts

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module cradig_seq (
+module cradig_seq #(
+  parameter int WAKE_CYCLES = 48    // rst held after power-down before ready
+) (
   input  logic clk,
   input  logic rst_n,         // asynchronous reset, active low
   input  logic pd_req,        // power-down request, asynchronous
@@ -19,7 +21,6 @@ module cradig_seq (
   output logic ready
 );
 
-  localparam int WAKE_CYCLES  = 48;
   localparam int RESET_END    = 8;
   localparam int AZ_FIRST     = 2;
   localparam int AZ_LAST      = 5;
