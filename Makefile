@@ -108,3 +108,13 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET
+# Results, transfer and frame plots from the spec folder of a whole `signoff run`; RUN names it.
+SPEC ?= $(BUILD)/signoff/cradig/spec
+RUN ?= signoff run signoff/cradig.toml
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py $(SPEC) "$(RUN)" doc/datasheet.md
+	$(PYTHON) tools/plot_transfer.py $(SPEC) doc/transfer_corners.png "Transfer bench, extracted core ($(RUN))"
+	$(PYTHON) tools/plot_frame.py $(SPEC)/frame/tt/frame.txt doc/frame_tt.png "$(RUN)"

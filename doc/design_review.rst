@@ -115,13 +115,13 @@ Second review
        crossing at the last strobe. The highest high-gain point is the INL endpoint.
      - Rows transfer_error and hg_inl at every corner.
 
-Review of the drawn core
-------------------------
+Review of the drawn core, the model and the column
+--------------------------------------------------
 
 The plan for the drawn core, the model and the column was read against the landed netlists
-and benches. The cases below that touch the core are closed by the drawn core and its benches.
-R14 and R15 belong to the model and the column, which are not built yet (listed in
-signoff/pending). R18 to R20 were found in the benches of the first landing.
+and benches. The cases that touch the core are closed by the drawn core and its benches, R14
+by the model bench and R15 by the column bench. R18 to R20 were found in the benches of the
+first landing.
 
 .. list-table::
    :header-rows: 1
@@ -138,19 +138,27 @@ signoff/pending). R18 to R20 were found in the benches of the first landing.
        netlist of a drawn cell changes nothing that is simulated and is never caught.
      - Circuit faults go into cells that stay schematic. A slip inside the core is a layout
        fault that rebuilds the GDS.
-     - Faults sample_switch_standard_pmos (S/H, caught by sample_switch_ron at slow) and
-       bank_unit_unstrapped (layout, caught by core_gain_ratio), both in ``signoff run``.
+     - Faults sample_switch_standard_pmos (S/H, caught by sample_switch_ron at slow),
+       bank_unit_unstrapped (layout, caught by core_gain_ratio) and follower_body_grounded
+       (S/H follower's body on vssa, caught by model_hg_inl, the model's INL from the
+       block simulations, while model_agreement still holds), all in ``signoff run``.
    * - R14
      - serious
      - Raw held samples differ from a model by the reset switch's injection, 3 to 6 mV at
        vout.
-     - Model and transistors each subtract their own dark frame.
-     - Model bench, not built yet (listed).
+     - Model and transistors each subtract their own dark frame of that gain, with no
+       flat-field, and every compared frame sits several percent away from the trip point.
+     - Row model_agreement (bench model, every corner): 0.084 % of FS at tt, 0.080 % at slow and
+       0.090 % at fast (``signoff sim signoff/cradig.toml model`` at each corner, extracted
+       core). The model carries the measured switch charge of 0.46 to 0.53 fC at vref.
    * - R15
      - serious
      - Eight channels' cascode gates on shared bias branches settle in 10 to 15 us.
-     - Each channel makes its own ncas and pcas.
-     - Column bench, not built yet (listed).
+     - Each channel's OTA makes its own ncas and pcas from mirrored nb and pb current, so a
+       column shares only nb and pb. The wake-up count is judged on the column's frames from
+       ready.
+     - Rows column_wakeup and column_dark_error (bench column, tt, in CI), the make target
+       column-slow (doc/column_slow.md), and row wakeup for the lone channel at every corner.
    * - R16
      - serious
      - Drawn as three leaf cells, the wires joining bank, switches and comparator would

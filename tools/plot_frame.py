@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cradig import waves  # noqa: E402
 
 
-def main(source, target):
+def main(source, target, run="make main"):
     data = waves.read(source)
     time = data["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
@@ -27,11 +27,11 @@ def main(source, target):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title("Frame bench at tt (schematic): dark HG, dark LG, 0.5 nA HG, hold gap, 20 nA gain switch", fontsize=8)
+    top.set_title(f"Frame bench at tt, extracted core ({run}): dark HG, dark LG, 0.5 nA HG, hold gap, 20 nA gain switch", fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main(*sys.argv[1:4]))

@@ -54,6 +54,18 @@ The plot shows the frame bench at tt: a dark high-gain frame, a dark low-gain fr
 
 The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 125 fF MiM units: the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. `signoff extract signoff/core.toml cradig_core` gives 1.38 fF from vg to vout, of which about 1.16 fF is the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
 
+## Model
+
+model/cradig_model.py follows the integrator's equations: finite OTA gain against vout and the ramp lag, the gain switch with charge conserved over the measured bank and the switch's own charge, MiM mismatch, the comparator's offset, delay and falling-edge strobes while win is high, leakage into vg and the hold, the S/H transfer, and the shot and kT/C terms. Its parameters come from five block simulations that its bench runs at the corner, on the same netlists as every other bench (the extracted core included). The bench `model` then runs six whole-channel frames of its own, a dark frame and two currents at each gain, and compares the two transfer curves after each has subtracted its own dark frame. They agree within 0.084 % of FS at tt, 0.080 % at slow and 0.090 % at fast (`signoff sim signoff/cradig.toml model` at each corner), against 0.5 %. The bench `modelcurve` runs only the block simulations and the model's own curve over 200 currents, and row model_hg_inl holds the model's high-gain INL to 0.3 %. Longer records are make targets: `make model-curve` (doc/model_transfer.md), `make model-ratio` (1000 mismatch draws, doc/model_ratio.md) and `make model-inl` (INL against integration time checked against the reference's Eq. 18, doc/model_inl.md).
+
+## Sequencer
+
+rtl/cradig_seq.sv holds the wake-up count and the frame. tests/logic/ holds a self-checking testbench around a behavioural model of the channel, which checks the frame table cycle by cycle, the gain bit and valid when smp falls, ready after the count, pd_req in a frame, start held, start during wake-up and rst_n at any time, and a reset test that counts every unknown or floating output. Both run in Icarus as the bench `logic` (6386 cycle checks, no failure, no unknown output). flow/ takes the sequencer through the stock OpenROAD flow on sky130hd with the slow and fast Liberty and a 5 % derate, and the bench `flow` reads the routed design's violations and worst slack at both corners from the flow's reports. `make logic` and `make flow` run them alone.
+
+## Column
+
+netlist/cradig_column.spice is eight channels, each its own instance, on one cradig_bias. Only nb and pb are shared, because each channel's OTA makes its own cascode gates from mirrored current. bench/column.spice runs the column from power-down at tt beside a lone channel with its own bias, with one sequencer driving both, four dark channels, two that switch gain (30 nA and 3 nA) next to dark ones, and high-gain channels at 0.8 nA and 20 pA. `make column-slow` runs it at slow and writes doc/column_slow.md.
+
 ## Running it
 
 On a fresh machine of this project's kind, from the repository's root:
