@@ -22,6 +22,12 @@ def git(*arguments):
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+def revision():
+    """The commit that a run is made on, noting a tree with changes."""
+    changed = " with changes not yet committed" if git("status", "--porcelain") else ""
+    return git("rev-parse", "--short", "HEAD") + changed
+
+
 def run(corner, out):
     command = ["signoff", "sim", CONFIG, "column", "--corner", corner, "--out", out]
     start = time.monotonic()
@@ -31,7 +37,7 @@ def run(corner, out):
     return command, done, wall, usage.ru_utime + usage.ru_stime
 
 
-def write(path, corner, command, out, wall, cpu):
+def write(path, corner, command, out, wall, cpu, commit):
     post = out / "spec" / "column" / corner / "post.log"
     table = out / "spec" / "table.md"
     if not post.is_file() or not table.is_file():
@@ -40,16 +46,14 @@ def write(path, corner, command, out, wall, cpu):
     figures = [FIGURE.match(line) for line in printed]
     if not any(figures) or any(line.startswith("error:") for line in printed):
         raise SystemExit(f"error: the column measurement failed: {' '.join(printed)[:200]}")
-    commit = git("rev-parse", "--short", "HEAD")
     target = " (`make column-slow`)" if corner == "slow" else ""
-    changed = " with changes not yet committed" if git("status", "--porcelain") else ""
     lines = [
         f"# Column at {corner}", "",
         "The column bench runs eight channels on one bias and one co-simulated sequencer from power-down,"
         " beside a lone dark channel with its own bias, supply and references, for two frames after the wake-up count.", "",
         f"Figures are from the schematic of the bias, OTA, loads and S/H with the extracted core, at the {corner} corner"
         f" ({CORNERS.get(corner, corner)}). They were made by `{' '.join(command)}`{target} on commit"
-        f" {commit}{changed}, in {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU-minutes.", "",
+        f" {commit}, in {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU-minutes.", "",
         "A held sample is the mean of col over the four clk cycles before it is read, 2 us after smp falls."
         " Settle times run from pd falling, which releases nb and pb, to the last time that the node's mean over one"
         " clk cycle leaves 1 mV of its value where the first frame starts.", "",
@@ -68,9 +72,10 @@ def main(argv):
         print("usage: python3 tools/column_run.py CORNER OUT DOC", file=sys.stderr)
         return 2
     corner, out, doc = argv[1], argv[2], ROOT / argv[3]
+    commit = revision()
     command, done, wall, cpu = run(corner, out)
     print(done.stdout + done.stderr, end="")
-    write(doc, corner, command, ROOT / out, wall, cpu)
+    write(doc, corner, command, ROOT / out, wall, cpu, commit)
     print(f"wrote {doc.relative_to(ROOT)}: {wall / 60:.1f} minutes of wall time, {cpu / 60:.1f} CPU-minutes")
     return 0
 

@@ -62,3 +62,21 @@ The noise row is a stretch row, an estimate from schematic .noise with the extra
 - **Attempt 2, a larger dedicated load.** 4 pF in place of 2 pF cut the integration noise from 280 to 206 uV, but the ramp lag doubles with it, and frame_charge (2.75% against 3% at tt, taken without flat-field) would then miss. 3 pF leaves too little margin as well. The load stays at 2 pF.
 - **Attempt 3, the input pair's gate area.** The pair added about 127 fF to vg at W=40. At W=20 (gm/ID 23) the input capacitance falls to 594 fF, the integration noise to 275 uV and the estimate to 398 e- rms, with A0 of 76.6 dB at slow and phase margin of 72.5 deg at fast.
 - **The reset-only load's switch.** A wider switch (W=8) changed the reset noise by under 1%, and a narrow one raised it by 17%. It stays at W=2.
+
+## Model
+
+- **Switch charge at vref read -4.4 fC at slow instead of -0.5 fC.** The bank deck switched gain just after a vout step, while S3 and S4 were still settling, so the plates were 1.2 mV apart. Low-gain agreement read 0.19 % of FS. The deck now switches long after the last move of vout.
+- **Model dark frames at zero current.** At fast (3.6 pA of dark current) high-gain agreement read 0.29 % of FS. The model's dark frames now run at the dark current.
+- **Sample-switch resistance of 123 MOhm.** smp started low, so the sweep ran with the switch off. smp now starts high.
+- **Results of the block decks grew from run to run,** because the decks append to their files. The folder is emptied before each run.
+
+## Sequencer
+
+- **The channel model integrated through reset,** so frames crossing after the window read low gain. The model now tracks whether the integrator was held over each interval.
+- **rst_n held low from time zero fired no reset,** because a variable initialiser gives no falling edge, and 27 outputs stayed unknown. The testbenches assert rst_n at time zero with a nonblocking write.
+- **Removal misses of -17 ps after the clock tree,** from the rst_n synchroniser to other registers' asynchronous pins. One hold buffer fixed them in the post-CTS repair.
+
+## Column
+
+- **Dark channels 0.17 % of HG FS away from the lone channel (0.20 % at slow).** clk couples 1.47 fF into nb in every drawn core, where the clk and nb met3 columns of the comparator run side by side. Each clk edge kicks nb by about 12 mV, and on the column's nb, loaded eight times, the kick decays in about 140 ns against about 20 ns alone, so every dark vout samples about 0.8 mV high. A scratch run without that one capacitor read 0.012 %. A vssa shield between the two columns, or nb moved away from clk, is the fix, and the row stays listed until it is drawn.
+- **Held samples that followed the output grid.** The first run wrote a 50 ns grid whose points fell on clk edges, so point reads of col depended on the phase. The bench now writes a 10 ns grid and takes the held sample as the mean over four clk cycles.
