@@ -44,6 +44,20 @@ Figures are from `signoff run` on both configurations in a `bash .ci/run` on a c
 
 signoff labels the rows of the models configuration "met on the schematic" because the bias, OTA and S/H have no layout; its notes name those three as simulated from their netlists. Both planted faults are caught: the S/H sample switch's PMOS as a standard-threshold device reads 4039 kOhm against 200 at slow, and a bank unit left without its top-plate link brings the core's ratio to 30.97 to 31.08 at 3 sigma (both in the same CI run). `signoff run signoff/core.toml` ends `SIGNOFF PASS`; `signoff run signoff/cradig.toml` ends `SIGNOFF OPEN` because the model, the sequencer's own bench and flow, the column and two faults are not built yet. Every open item and its reason is in `signoff/pending`, which CI prints. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md), where every row held.
 
+Rows added since, from `signoff sim signoff/cradig.toml BENCH --corner C` on commit 0cc79de and later (schematic with the extracted core unless named):
+
+| Row | Limit | Measured | Where | Netlist |
+|---|---|---|---|---|
+| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.084 / 0.080 / 0.090 % | tt / slow / fast | model and extracted core |
+| Model's high-gain INL over 200 currents | at most 0.3 % of HG FS | 0.0087 / 0.065 / 0.0069 % | tt / slow / fast | model |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Icarus |
+| Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.345 ns, 0.107 ns | sky130hd | OpenROAD flow |
+| Column wake-up to a good first frame | at most 20 us | 12.63 us (12.63 us at slow) | tt | extracted core |
+| Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.166 %, missed (0.202 % at slow) | tt | extracted core |
+| Input noise, estimate (stretch) | at most 200 e- rms | 398 e- rms, missed | tt | extracted core |
+
+The column's dark error comes from 1.47 fF of clk to nb coupling inside the drawn comparator, which the column's heavier nb turns into a 0.8 mV offset (signoff/pending). The follower-body fault (follower_body_grounded) raises the model's INL to 0.348 % at tt and 0.467 % at slow, and the late-window fault (window_late) gives 26 testbench failures.
+
 ![Frame bench at tt](doc/frame_tt.png)
 
 The plot shows the frame bench at tt: a dark high-gain frame, a dark low-gain frame, a 0.5 nA high-gain frame, a 200 us hold under 1 nA with the integrator in reset, and a 20 nA frame in which vout steps down by 31/32 at the gain switch.
@@ -83,6 +97,8 @@ Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 ## Run times
 
+The column bench is the longest run: eight channels and the lone channel for 122 us took 75 minutes of wall time and about 73 CPU-minutes at tt, and 80 minutes at slow (`make column-slow`, doc/column_slow.md), about four times a linear estimate from one channel. With it, a whole CI run no longer fits the 30-minute aim or 150 CPU-minutes, because signoff starts the column's rows last; a shorter column bench is the next step. The model bench takes about 5 CPU-minutes a corner, modelcurve 0.5, the logic bench 2 CPU-seconds and the flow 2.2 CPU-minutes.
+
 A whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 
 ## Layout of the repository
@@ -95,6 +111,8 @@ A whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of
 | cradig/ | Measurement code of the benches, and the command benches (transfer, noise) |
 | signoff/ | The configurations (cradig.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
 | layout/ | The gdstk scripts of the drawn core: MiM unit, bank, transistor rows, switches, comparator and the top cell |
-| tools/ | Corner headers, gm/ID sweeps, crossings, the frame and layout plots |
+| model/ | The Python model of the channel |
+| flow/ | The sequencer's stock OpenROAD flow settings, SDC and hooks |
+| tools/ | Corner headers, gm/ID sweeps, crossings, model records, the datasheet generator, the frame, transfer and layout plots |
 | doc/ | Design review, design notes and plots |
-| tests/ | pytest tests of the measurement code, with their own inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | pytest tests of the measurement code and the model, with their own inputs in tests/cases, the sequencer's testbenches in tests/logic, and the planted faults in tests/faults |

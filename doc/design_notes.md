@@ -80,3 +80,4 @@ The noise row is a stretch row, an estimate from schematic .noise with the extra
 
 - **Dark channels 0.17 % of HG FS away from the lone channel (0.20 % at slow).** clk couples 1.47 fF into nb in every drawn core, where the clk and nb met3 columns of the comparator run side by side. Each clk edge kicks nb by about 12 mV, and on the column's nb, loaded eight times, the kick decays in about 140 ns against about 20 ns alone, so every dark vout samples about 0.8 mV high. A scratch run without that one capacitor read 0.012 %. A vssa shield between the two columns, or nb moved away from clk, is the fix, and the row stays listed until it is drawn.
 - **Held samples that followed the output grid.** The first run wrote a 50 ns grid whose points fell on clk edges, so point reads of col depended on the phase. The bench now writes a 10 ns grid and takes the held sample as the mean over four clk cycles.
+- **Wake-up count kept at 48 cycles.** The slowest line of the column at slow is a channel's pcas, within 1 mV of its final value 8.2 us after pd_req falls (`make column-slow`), against the 12.6 us that the count gives, so 4.4 us of margin is left. The first frame from ready then differs from the settled frame by 0.0054 % of FS at slow and 0.0009 % at tt, and the lone channel's wake-up row holds at every corner.
