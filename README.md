@@ -97,7 +97,7 @@ Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 ## Run times
 
-The column bench is the longest run: eight channels and the lone channel for 122 us took 75 minutes of wall time and about 73 CPU-minutes at tt, and 80 minutes at slow (`make column-slow`, doc/column_slow.md), about four times a linear estimate from one channel. With it, a whole CI run no longer fits the 30-minute aim or 150 CPU-minutes, because signoff starts the column's rows last; a shorter column bench is the next step. The model bench takes about 5 CPU-minutes a corner, modelcurve 0.5, the logic bench 2 CPU-seconds and the flow 2.2 CPU-minutes.
+The column bench is the longest run: eight channels and the lone channel for 122 us took 75 minutes of wall time and about 73 CPU-minutes at tt, and 80 minutes at slow (`make column-slow`, doc/column_slow.md), about four times a linear estimate from one channel. With it, a whole CI run no longer fits the 30-minute aim or 150 CPU-minutes, because signoff starts the column's rows last; a shorter column bench is the next step. A whole `bash .ci/run` on a clean clone of commit f438513 took 6055 s of wall time and 242 CPU-minutes on 8 cores with other jobs on the machine, and ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/cradig.toml, whose only failing row, column_dark_error (0.166 %), is listed in signoff/pending; its faults caught 3 of 3. The model bench takes about 5 CPU-minutes a corner, modelcurve 0.5, the logic bench 2 CPU-seconds and the flow 2.2 CPU-minutes.
 
 A whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 
