@@ -85,10 +85,10 @@ def one_value(log, pattern, what):
 def timing(log):
     """Setup and hold worst slack, ns, and the open nets, from one corner's timing log."""
     if re.search(r"^\[ERROR|^Error", log, re.M):
-        raise FlowError("the timing session reports an error")
+        raise FlowError("the OpenSTA run reports an error")
     loose = re.search(r"^Warning: There (?:is|are) \d+ .*$", log, re.M)
     if loose:
-        raise FlowError(f"the timing session is not fully constrained: {loose[0]}")
+        raise FlowError(f"the OpenSTA run is not fully constrained: {loose[0]}")
     return {
         "setup": one_value(log, r"^worst slack max (\S+)$", "setup slack"),
         "hold": one_value(log, r"^worst slack min (\S+)$", "hold slack"),
@@ -151,7 +151,7 @@ def main():
         raise FlowError(f"the DRC report lists {violations} violations and the route log another count")
 
     # TIMING
-    # One corner's Liberty a session, on the final layout and its extraction.
+    # One OpenSTA run a corner, with that corner's Liberty alone, on the final layout and its extraction.
     found = {}
     for corner, liberty in libraries.items():
         env = dict(os.environ, CRADIG_RESULTS=str(results), CRADIG_LIBERTY=str(liberty),

@@ -111,43 +111,42 @@ class NoiseError(Exception):
     pass
 
 
-def total(path):
+def printed(path, patterns):
+    """The finite numbers that ngspice printed, one for each name, each found by its pattern."""
     text = path.read_text()
-    found = re.search(r"onoise_total\s*=\s*(\S+)", text)
-    if not found:
-        raise NoiseError(f"{path} holds no onoise_total")
-    value = float(found[1])
-    if not math.isfinite(value) or value <= 0:
+    values = {}
+    for name, pattern in patterns.items():
+        found = re.search(pattern + r"\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise NoiseError(f"{path} holds no {name}")
+        try:
+            values[name] = float(found[1])
+        except ValueError:
+            raise NoiseError(f"{path}: {name} is {found[1]}") from None
+        if not math.isfinite(values[name]):
+            raise NoiseError(f"{path}: {name} is {values[name]}")
+    return values
+
+
+def total(path):
+    value = printed(path, {"onoise_total": "onoise_total"})["onoise_total"]
+    if value <= 0:
         raise NoiseError(f"{path}: onoise_total is {value}")
     return value
 
 
 def latch(path, vdd):
     """The gain latch's two nodes from an operating point, and whether both sit at high gain."""
-    text = path.read_text()
-    values = {}
-    for name in ("low_gain", "high_gain"):
-        found = re.search(rf"^v\([^)]*[._]{name}\)\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise NoiseError(f"{path} holds no {name}")
-        values[name] = float(found[1])
-        if not math.isfinite(values[name]):
-            raise NoiseError(f"{path}: {name} is {values[name]}")
+    values = printed(path, {name: rf"^v\([^)]*[._]{name}\)" for name in ("low_gain", "high_gain")})
     held = values["low_gain"] < 0.1 * vdd and values["high_gain"] > 0.9 * vdd
     return values, held
 
 
 def capacitances(path):
     """Input capacitance on vg (to ground) and feedback capacitance (vg to vout), farad."""
-    text = path.read_text()
-    values = {}
-    for name in ("total", "feedback"):
-        found = re.search(rf"^(?:ac\d+\.)*{name}\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise NoiseError(f"{path} holds no {name}")
-        values[name] = float(found[1])
+    values = printed(path, {name: rf"^(?:ac\d+\.)*{name}" for name in ("total", "feedback")})
     feedback, total_capacitance = values["feedback"], values["total"]
-    if not (math.isfinite(feedback) and math.isfinite(total_capacitance)) or not 0 < feedback < total_capacitance:
+    if not 0 < feedback < total_capacitance:
         raise NoiseError(f"{path}: capacitances {total_capacitance} and {feedback} F do not fit a CTIA")
     return total_capacitance - feedback, feedback
 

@@ -21,42 +21,34 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
 
 ## Results
 
-Figures are from `signoff run` on both configurations in a `bash .ci/run` on a clean clone of commit df27081 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
+Figures are from `signoff run` on both configurations in a `bash .ci/run` on a clean clone of commit f438513 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA, vout loads and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). doc/datasheet.md holds every row at every corner, generated from that run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Frame charge error (whole channel from power-down) | at most 3 % | 2.75 % | tt | extracted core |
-| Gain-switched frame against high-gain frame | at most 2 % | 0.31 % | slow | extracted core |
-| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.157 % of FS | slow | extracted core |
-| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.059 % | slow | extracted core |
-| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.956 to 32.092 | tt | extracted core |
-| Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.968 to 32.079 | tt | extracted core |
-| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -2.47 to 2.41 mV | fast | extracted core |
+| Frame charge error (whole channel from power-down) | at most 3 % | 2.73 % | tt | extracted core |
+| Gain-switched frame against high-gain frame | at most 2 % | 0.27 % | slow | extracted core |
+| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.104 % of FS | slow | extracted core |
+| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.039 % | slow | extracted core |
+| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.95 to 32.09 | tt | extracted core |
+| Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.949 to 32.109 | tt | extracted core |
+| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -1.94 to 1.93 mV | fast | extracted core |
 | Wake-up from power-down | at most 20 us | 12.6 us | every corner | extracted core |
 | Analog supply, active | at most 40 uA | 26.7 uA | tt | extracted core |
-| Analog supply, power-down with clk running | at most 100 nA | 0.94 nA | fast | extracted core |
+| Analog supply, power-down with clk running | at most 100 nA | 0.93 nA | fast | extracted core |
 | High-gain full scale | at least 50 fC | 72.0 fC | slow | extracted core |
 | Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow | extracted core |
-| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 77.4 deg | fast | extracted core (preamplifier: schematic) |
+| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 72.5 deg | fast | extracted core (preamplifier: schematic) |
 | Bias start-up | at most 10 us | 2.5 us | slow | schematic |
+| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.090 % of FS | fast | model and extracted core |
+| Model's high-gain INL over 200 currents | at most 0.3 % of HG FS | 0.065 % | slow | model |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | RTL in Icarus |
+| Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.345 ns, 0.107 ns | | OpenROAD flow on sky130hd |
+| Column wake-up to a good first frame | at most 20 us | 12.63 us | tt | extracted core |
+| Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.166 %, missed | tt | extracted core |
 | Core DRC (KLayout deck and Magic) and LVS | zero errors, match | clean, 209 devices and 13 ports match | | layout |
-| Input noise, estimate (stretch) | at most 200 e- rms | 446 e- rms, missed | tt | extracted core |
-
-signoff labels the rows of the models configuration "met on the schematic" because the bias, OTA and S/H have no layout; its notes name those three as simulated from their netlists. Both planted faults are caught: the S/H sample switch's PMOS as a standard-threshold device reads 4039 kOhm against 200 at slow, and a bank unit left without its top-plate link brings the core's ratio to 30.97 to 31.08 at 3 sigma (both in the same CI run). `signoff run signoff/core.toml` ends `SIGNOFF PASS`; `signoff run signoff/cradig.toml` ends `SIGNOFF OPEN` because the model, the sequencer's own bench and flow, the column and two faults are not built yet. Every open item and its reason is in `signoff/pending`, which CI prints. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md), where every row held.
-
-Rows added since, from `signoff sim signoff/cradig.toml BENCH --corner C` on commit 0cc79de and later (schematic with the extracted core unless named):
-
-| Row | Limit | Measured | Where | Netlist |
-|---|---|---|---|---|
-| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.084 / 0.080 / 0.090 % | tt / slow / fast | model and extracted core |
-| Model's high-gain INL over 200 currents | at most 0.3 % of HG FS | 0.0087 / 0.065 / 0.0069 % | tt / slow / fast | model |
-| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Icarus |
-| Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.345 ns, 0.107 ns | sky130hd | OpenROAD flow |
-| Column wake-up to a good first frame | at most 20 us | 12.63 us (12.63 us at slow) | tt | extracted core |
-| Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.166 %, missed (0.202 % at slow) | tt | extracted core |
 | Input noise, estimate (stretch) | at most 200 e- rms | 398 e- rms, missed | tt | extracted core |
 
-The column's dark error comes from 1.47 fF of clk to nb coupling inside the drawn comparator, which the column's heavier nb turns into a 0.8 mV offset (signoff/pending). The follower-body fault (follower_body_grounded) raises the model's INL to 0.348 % at tt and 0.467 % at slow, and the late-window fault (window_late) gives 26 testbench failures.
+signoff labels the rows of the models configuration "met on the schematic" because the bias, OTA and S/H have no layout; its notes name those blocks as simulated from their netlists. `signoff run signoff/core.toml` ends `SIGNOFF PASS`; `signoff run signoff/cradig.toml` ends `SIGNOFF OPEN`, because column_dark_error misses and is listed in `signoff/pending`, which CI prints. The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The column's dark error comes from 1.47 fF of clk to nb coupling inside the drawn comparator, which the column's eight-times heavier nb turns into a 0.8 mV offset; a scratch run without that capacitor read 0.012 %. The column at slow (`make column-slow`, doc/column_slow.md) reads 12.63 us and 0.202 %. The follower-body fault raised the model's INL to 0.348 % at tt and 0.467 % at slow, and the late-window fault gave 26 testbench failures, in `signoff sim` runs on patched copies. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081), where every row held.
 
 ![Frame bench at tt](doc/frame_tt.png)
 
@@ -99,7 +91,7 @@ Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 The column bench is the longest run: eight channels and the lone channel for 122 us took 75 minutes of wall time and about 73 CPU-minutes at tt, and 80 minutes at slow (`make column-slow`, doc/column_slow.md), about four times a linear estimate from one channel. With it, a whole CI run no longer fits the 30-minute aim or 150 CPU-minutes, because signoff starts the column's rows last; a shorter column bench is the next step. A whole `bash .ci/run` on a clean clone of commit f438513 took 6055 s of wall time and 242 CPU-minutes on 8 cores with other jobs on the machine, and ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/cradig.toml, whose only failing row, column_dark_error (0.166 %), is listed in signoff/pending; its faults caught 3 of 3. The model bench takes about 5 CPU-minutes a corner, modelcurve 0.5, the logic bench 2 CPU-seconds and the flow 2.2 CPU-minutes.
 
-A whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
+Before the model, sequencer benches and column, a whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 
 ## Layout of the repository
 
