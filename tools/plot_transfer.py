@@ -9,6 +9,7 @@ SPEC_FOLDER is the spec folder of a `signoff run`, whose transfer/CORNER/command
 
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -48,7 +49,7 @@ def main(argv):
     bottom.set_ylabel("error (% of FS)")
     bottom.set_xlabel("total input current (nA)")
     bottom.grid(alpha=0.3)
-    top.set_title(title, fontsize=8)
+    top.set_title(textwrap.fill(title, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     return 0
