@@ -74,10 +74,11 @@ crossings: all
 	$(PYTHON) tools/crossings.py
 
 # COLUMN
-# The column bench at slow, outside CI, recorded in doc/column_slow.md.
-.PHONY: column-slow
-column-slow: all
-	$(PYTHON) tools/column_run.py slow $(BUILD)/column_slow doc/column_slow.md
+# The two-frame column bench at tt and at slow, outside CI, recorded in doc/column_tt.md and
+# doc/column_slow.md.
+.PHONY: column-tt column-slow
+column-tt column-slow: column-%: all
+	$(PYTHON) tools/column_run.py $* $(BUILD)/column_$* doc/column_$*.md
 
 # MODEL
 # Records of the model at tt, slow and fast, written to doc/ with their checks, failed or not.

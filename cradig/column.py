@@ -1,9 +1,10 @@
-"""Figures of the column bench: eight channels on one bias beside a lone dark channel.
+"""Figures of the column benches: eight channels on one bias beside a lone dark channel.
 
     python3 -m cradig.column [FOLDER]
 
-The waveforms are read from FOLDER/column.txt, by default in $SIGNOFF_DIR (or the current folder).
-Figures are printed as name = number, and each channel's frames and settle times as plain lines.
+The waveforms are read from FOLDER/column.txt, by default in $SIGNOFF_DIR (or the current folder),
+and hold one frame (bench column) or two (bench column_long). Figures are printed as
+name = number, and each channel's frames and settle times as plain lines.
 """
 
 import dataclasses
@@ -21,6 +22,7 @@ DARK_NA = 1e-3                 # a channel whose light stays below this is dark
 TRANSFER_LIMIT_PCT = 1.0       # of the full scale of the gain in use
 SETTLE_BAND = 1e-3             # volt
 HELD_CYCLES = 4                # the held sample is col averaged over these clk cycles
+TRIP_MARGIN = 0.1              # of high-gain full scale, kept between a channel's charge and the trip point
 
 
 class ColumnError(Exception):
@@ -31,8 +33,15 @@ class ColumnError(Exception):
 class Channel:
     name: str
     dark: bool
-    first: frames.Frame
-    second: frames.Frame
+    frames: list
+
+    @property
+    def first(self):
+        return self.frames[0]
+
+    @property
+    def last(self):
+        return self.frames[-1]
 
 
 # READING
@@ -67,24 +76,26 @@ def held(own, frame):
     return dataclasses.replace(frame, col=level)
 
 
-def two_frames(name, own, level):
+def frames_of(name, own, level):
     found = frames.find(own, level)
-    if len(found) != 2:
-        raise ColumnError(f"{name}: {len(found)} frames where the bench runs two")
+    if len(found) not in (1, 2):
+        raise ColumnError(f"{name}: {len(found)} frames where the benches run one or two")
     return [held(own, frame) for frame in found]
 
 
 def channels(data, level):
-    """The lone channel and the column's channels, each with its two frames."""
+    """The lone channel and the column's channels, each with its frames."""
     lone_view = view(data, "col", "light", "lone_gain")
     if np.max(np.abs(lone_view["light"])) > DARK_NA:
         raise ColumnError("the lone channel is lit, where it must be the dark reference")
-    lone = Channel("lone", True, *two_frames("lone", lone_view, level))
+    lone = Channel("lone", True, frames_of("lone", lone_view, level))
     column = []
     for index in range(channel_count(data)):
         own = view(data, f"col{index}", f"light{index}", f"gain{index}")
         dark = bool(np.max(np.abs(own["light"])) <= DARK_NA)
-        column.append(Channel(f"channel {index}", dark, *two_frames(f"channel {index}", own, level)))
+        column.append(Channel(f"channel {index}", dark, frames_of(f"channel {index}", own, level)))
+    if len({len(channel.frames) for channel in [lone] + column}) != 1:
+        raise ColumnError("the channels hold different numbers of frames")
     return lone, column
 
 
@@ -92,30 +103,30 @@ def channels(data, level):
 def full_scale_volts(lone, column):
     """High-gain full scale at col, from the lit high-gain channel with the most charge against the lone dark channel.
 
-    The settled frame is used, so the follower's gain is included.
+    The last frame is used, so the follower's gain is included.
     """
-    lit = [channel for channel in column if not channel.dark and channel.first.gain == 0 and channel.second.gain == 0]
+    lit = [channel for channel in column if not channel.dark and not any(frame.gain for frame in channel.frames)]
     if not lit:
         raise ColumnError("no lit channel stays at high gain, so the column has no volts per coulomb")
-    brightest = max(lit, key=lambda channel: channel.second.charge)
-    charge = brightest.second.charge - lone.second.charge
-    slope = (brightest.second.col - lone.second.col) / charge if charge > 0 else 0.0
+    brightest = max(lit, key=lambda channel: channel.last.charge)
+    charge = brightest.last.charge - lone.last.charge
+    slope = (brightest.last.col - lone.last.col) / charge if charge > 0 else 0.0
     if slope <= 0:
         raise ColumnError(f"{brightest.name} does not read above the lone dark channel")
     return slope * HIGH_GAIN_FULL_SCALE, brightest
 
 
 def dark_errors(lone, column, full_scale):
-    """(channel, frame number, error in % of high-gain full scale) of every dark channel in both frames."""
+    """(channel, frame number, error in % of high-gain full scale) of every dark channel in every frame."""
     for channel in [lone] + column:
-        if channel.dark and (channel.first.gain or channel.second.gain):
+        if channel.dark and any(frame.gain for frame in channel.frames):
             raise ColumnError(f"{channel.name} is dark and reads low gain")
     dark = [channel for channel in column if channel.dark]
     if not dark:
         raise ColumnError("the column has no dark channel")
     return [(channel, number, (mine.col - reference.col) / full_scale * 100)
             for channel in dark
-            for number, mine, reference in ((1, channel.first, lone.first), (2, channel.second, lone.second))]
+            for number, (mine, reference) in enumerate(zip(channel.frames, lone.frames), 1)]
 
 
 # WAKE-UP
@@ -124,7 +135,32 @@ def first_frame_errors(column, full_scale):
 
     Both gains put their full scale on the same swing at vout, so one full scale in volts serves both.
     """
-    return [(channel, abs(channel.first.col - channel.second.col) / full_scale * 100) for channel in column]
+    return [(channel, abs(channel.first.col - channel.last.col) / full_scale * 100) for channel in column]
+
+
+def expected_gain(channel):
+    """The gain bit that a channel's photocharge calls for; a charge near the trip point fails the run."""
+    charge = channel.first.charge
+    if abs(charge - HIGH_GAIN_FULL_SCALE) < TRIP_MARGIN * HIGH_GAIN_FULL_SCALE:
+        raise ColumnError(f"{channel.name} integrates {charge * 1e15:.3g} fC, too near the trip point to judge its gain bit")
+    return int(charge > HIGH_GAIN_FULL_SCALE)
+
+
+def first_frame_good(column, dark, full_scale):
+    """Whether the first frame meets the transfer row, and the error that decided it in % of FS.
+
+    With two frames, every channel's first frame is held to its settled second frame and keeps its
+    gain bit. With one, the dark channels are held to the lone channel, whose own bias has long
+    settled, and every channel's gain bit to the one its charge calls for.
+    """
+    gains_right = all(channel.first.gain == expected_gain(channel) for channel in column)
+    if len(column[0].frames) == 2:
+        errors = first_frame_errors(column, full_scale)
+        gains_right = gains_right and all(channel.first.gain == channel.last.gain for channel in column)
+        worst = max(error for _, error in errors)
+    else:
+        worst = max(abs(error) for _, number, error in dark if number == 1)
+    return gains_right and worst <= TRANSFER_LIMIT_PCT, worst
 
 
 def frame_start(frame):
@@ -135,14 +171,19 @@ def frame_start(frame):
     return frame.start - RESET_CYCLES * frames.CYCLE
 
 
-def wakeup(column, full_scale, release):
-    """Time from the release to the start of the first frame in which every channel meets the transfer row."""
-    errors = first_frame_errors(column, full_scale)
-    first_good = all(error <= TRANSFER_LIMIT_PCT and channel.first.gain == channel.second.gain for channel, error in errors)
-    frame = column[0].first if first_good else column[0].second
+def wakeup(column, dark, full_scale, release):
+    """Time from the release to the start of the first frame in which every channel meets the transfer row.
+
+    The second frame of a two-frame run is the settled reference, so it counts as met. A one-frame
+    run whose frame misses has no frame to show, and fails.
+    """
     if frame_start(column[0].first) < release:
         raise ColumnError("the first frame starts before the power-down release")
-    return frame_start(frame) - release, max(error for _, error in errors)
+    good, worst = first_frame_good(column, dark, full_scale)
+    if not good and len(column[0].frames) == 1:
+        raise ColumnError(f"the only frame misses the transfer row ({worst:.3g} % of FS or a gain bit), so no wake-up time is shown")
+    frame = column[0].first if good else column[0].last
+    return frame_start(frame) - release, worst
 
 
 # SETTLING
@@ -224,22 +265,21 @@ def measure(data):
 
     full_scale, brightest = full_scale_volts(lone, column)
     dark = dark_errors(lone, column, full_scale)
-    wake, first_error = wakeup(column, full_scale, release)
+    wake, first_error = wakeup(column, dark, full_scale, release)
     settle = settling(data, len(column), bias_release, first_start)
     col_ripple = [ripple(time, waves.signal(data, f"col{index}"), frame.sample + frames.SETTLE, HELD_CYCLES)
-                  for index, channel in enumerate(column) if channel.dark for frame in (channel.first, channel.second)]
+                  for index, channel in enumerate(column) if channel.dark for frame in channel.frames]
     lone_ripple = [ripple(time, waves.signal(data, "col"), frame.sample + frames.SETTLE, HELD_CYCLES)
-                   for frame in (lone.first, lone.second)]
+                   for frame in lone.frames]
     vout_errors = [cycle_mean(time, waves.signal(data, f"vout{index}"), frame.sample, 1)
                    - cycle_mean(time, waves.signal(data, "lone_vout"), frame.sample, 1)
-                   for index, channel in enumerate(column) if channel.dark for frame in (channel.first, channel.second)]
+                   for index, channel in enumerate(column) if channel.dark for frame in channel.frames]
     frame_time = time >= first_start
     vref_shift = waves.signal(data, "vref")[frame_time] - waves.signal(data, "lone_vref")[frame_time]
 
     figures = {
         "dark_error_pct_fs": max(abs(error) for _, _, error in dark),
         "wakeup_us": wake * 1e6,
-        "first_frame_error_pct_fs": first_error,
         "hg_full_scale_mv": full_scale * 1e3,
         "bias_release_us": (bias_release - release) * 1e6,
         "settle_nb_us": settle["nb"] * 1e6,
@@ -255,11 +295,14 @@ def measure(data):
         "dark_col_ripple_max_mv": max(col_ripple) * 1e3,
         "lone_col_ripple_mv": max(lone_ripple) * 1e3,
     }
-    lines = [f"full scale from {brightest.name}, {brightest.second.charge * 1e15:.3f} fC in the settled frame"]
+    if len(lone.frames) == 2:
+        figures["first_frame_error_pct_fs"] = first_error
+    lines = [f"full scale from {brightest.name}, {brightest.last.charge * 1e15:.3f} fC in the last frame"]
     for channel in [lone] + column:
-        kind = "dark" if channel.dark else f"{channel.second.charge / frames.INTEGRATION * 1e9:.4g} nA"
-        lines.append(f"{channel.name} ({kind}): frame 1 gain {channel.first.gain} col {channel.first.col:.6f} V, "
-                     f"frame 2 gain {channel.second.gain} col {channel.second.col:.6f} V")
+        kind = "dark" if channel.dark else f"{channel.last.charge / frames.INTEGRATION * 1e9:.4g} nA"
+        read = ", ".join(f"frame {number} gain {frame.gain} col {frame.col:.6f} V"
+                         for number, frame in enumerate(channel.frames, 1))
+        lines.append(f"{channel.name} ({kind}): {read}")
     for channel, number, error in dark:
         lines.append(f"{channel.name} frame {number}: {error:+.4f} % of HG FS against the lone channel")
     for index in range(len(column)):

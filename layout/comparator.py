@@ -85,14 +85,17 @@ PAIR_LANES = ["az_p", "vssa", "out_in", "gate_in", "gate_ref", "out_ref", shield
 # A met3 column (net, x, edge) joins every track of its net and runs on to the
 # south or north edge for a pin. Mirror nets sit at equal distances from the axis.
 SOUTH_PINS = {"vssa": 0.25, "vdda": 1.15, "az": 3.9, "pd": 4.8, "win": 5.7, "clk": 6.6,
-              "nb": 7.5, "vth": 24.55}
+              "nb": 8.3, "vth": 24.55}
+# A grounded column between clk and nb, continued by the core down to its edge. Without it the
+# two columns couple 1.5 fF, and every clock edge kicks the shared bias of a column.
+NB_SHIELD = 7.45
 COLUMNS = [(net, x, "south") for net, x in SOUTH_PINS.items()] + [
     ("az_dn", 1.8, None),
     ("az_d", 2.43, None),
     ("az_p", 3.06, None),
-    ("pd_p", 8.3, None),
-    ("clear_n", 9.0, None),
-    ("pd_n", 19.5, None),  # mirror of nb
+    ("pd_p", 9.1, None),
+    ("clear_n", 9.9, None),
+    ("pd_n", 18.7, None),  # mirror of nb
     ("strobe_n", AXIS, None),
     ("set", AXIS - 0.7, None),
     ("reset", AXIS + 0.7, None),
@@ -322,6 +325,14 @@ def draw(lib):
         rect(cell, MET3, x - rows.COLUMN / 2, low - 0.165, x + rows.COLUMN / 2, high + 0.165)
         reach = {"south": 0, "north": north}.get(edge)
         rows.column(cell, x, ys, reach=reach)
+        if net == "nb":
+            nb_top = high
+
+    # NB SHIELD
+    # As tall as the nb column, on every vssa track it crosses.
+    ys = [y for name, _, y, x0, x1 in lanes if name == "vssa" and x0 <= NB_SHIELD <= x1 and y <= nb_top]
+    rows.column(cell, NB_SHIELD, ys, reach=0)
+    rect(cell, MET3, NB_SHIELD - rows.COLUMN / 2, 0, NB_SHIELD + rows.COLUMN / 2, nb_top + 0.165)
     ceiling = pair.tracks[shield("vssa")][0]
     for x in SHIELD_COLUMNS:
         rows.column(cell, x, [y for net, _, y, x0, x1 in lanes if net == "vssa" and latch_y < y <= ceiling])

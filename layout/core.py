@@ -162,6 +162,11 @@ def draw(lib):
         if net in spans:
             spans[net].append(x)
 
+    # The comparator's grounded column between clk and nb runs on down beside them.
+    shield_x = comparator_x + comparator.NB_SHIELD
+    vertical(cell, MET3, shield_x, 0.0, comparator_y + 0.5)
+    spans["vssa"].append(shield_x)
+
     # COMPARATOR OUTPUT
     # cmp leaves the comparator's east side and turns down to its bus.
     x, y = at_comparator["cmp"][:2]

@@ -151,10 +151,59 @@ def test_lit_lone_channel_fails(run):
         figures(run)
 
 
-def test_one_frame_fails(run):
-    short = {name: values[run["time"] < 100 * US] for name, values in run.items()}
+def test_no_frame_fails(run):
+    short = {name: values[run["time"] < 60 * US] for name, values in run.items()}
     with pytest.raises(column.ColumnError):
         figures(short)
+
+
+# ONE FRAME
+# The bench column ends after the first frame; the made-up run is cut before the second sample.
+def one_frame(data):
+    return {name: values[data["time"] < 100 * US] for name, values in data.items()}
+
+
+# Channel 3's first frame reads 0.9 mV high, 0.2889 V for 40 fC, so full scale is 0.4514 V.
+ONE_FRAME_FULL_SCALE_MV = 288.9 * 62.5 / 40
+
+
+def test_one_frame_judges_the_dark_channels_against_the_lone_one(run):
+    # Channel 0 reads +0.18 mV in the first frame; its second frame is gone.
+    result = figures(one_frame(run))
+    assert result["hg_full_scale_mv"] == pytest.approx(ONE_FRAME_FULL_SCALE_MV, abs=0.01)
+    assert result["dark_error_pct_fs"] == pytest.approx(0.018 / ONE_FRAME_FULL_SCALE_MV * 1e3, abs=1e-5)
+    assert result["wakeup_us"] == pytest.approx(12.625, abs=1e-3)
+    assert "first_frame_error_pct_fs" not in result
+
+
+def test_one_frame_takes_the_worst_dark_channel_in_either_order(run):
+    # Channel 2 reads 0.27 mV high, above channel 0; then the two are swapped.
+    worst = 0.027 / ONE_FRAME_FULL_SCALE_MV * 1e3
+    raised = hold(run, "col2", 0, 0.90027)
+    assert figures(one_frame(raised))["dark_error_pct_fs"] == pytest.approx(worst, abs=1e-5)
+    swapped = dict(raised, col0=raised["col2"], col2=raised["col0"])
+    assert figures(one_frame(swapped))["dark_error_pct_fs"] == pytest.approx(worst, abs=1e-5)
+
+
+def test_one_frame_beyond_the_transfer_limit_fails(run):
+    # 5.4 mV is 1.2 % of high-gain full scale, and no later frame can show the wake-up.
+    with pytest.raises(column.ColumnError, match="no wake-up time"):
+        figures(one_frame(hold(run, "col2", 0, 0.9054)))
+    assert figures(one_frame(hold(run, "col2", 0, 0.90405)))["wakeup_us"] == pytest.approx(12.625, abs=1e-3)
+
+
+def test_one_frame_with_a_wrong_gain_bit_fails(run):
+    # Channel 1 integrates 1.5 pC and must read low gain.
+    run["gain1"] = np.where(run["time"] < FRAME_STARTS[1], 0.0, run["gain1"])
+    with pytest.raises(column.ColumnError, match="no wake-up time"):
+        figures(one_frame(run))
+
+
+def test_charge_near_the_trip_point_fails(run):
+    # 1.25 nA for 50 us is the 62.5 fC at which the comparator trips.
+    run["light3"] = np.where(run["light3"] > 0, 1.25, 0.0)
+    with pytest.raises(column.ColumnError, match="trip point"):
+        figures(run)
 
 
 def test_release_that_never_comes_fails(run):

@@ -1,4 +1,4 @@
-"""Runs the column bench at one corner with signoff sim and writes its figures to a document."""
+"""Runs the two-frame column bench at one corner with signoff sim and writes its figures to a document."""
 
 import re
 import resource
@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/cradig.toml"
+CONFIG = "signoff/column.toml"
+BENCH = "column_long"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CORNERS = {
     "tt": "tt, 1.8 V, 25 C",
@@ -29,7 +30,7 @@ def revision():
 
 
 def run(corner, out):
-    command = ["signoff", "sim", CONFIG, "column", "--corner", corner, "--out", out]
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", out]
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     wall = time.monotonic() - start
@@ -38,18 +39,17 @@ def run(corner, out):
 
 
 def write(path, corner, command, out, wall, cpu, commit):
-    post = out / "spec" / "column" / corner / "post.log"
-    table = out / "spec" / "table.md"
-    if not post.is_file() or not table.is_file():
-        raise SystemExit(f"error: the run left no {post if not post.is_file() else table}; see {out}")
+    post = out / "spec" / BENCH / corner / "post.log"
+    if not post.is_file():
+        raise SystemExit(f"error: the run left no {post}; see {out}")
     printed = post.read_text().splitlines()
     figures = [FIGURE.match(line) for line in printed]
     if not any(figures) or any(line.startswith("error:") for line in printed):
         raise SystemExit(f"error: the column measurement failed: {' '.join(printed)[:200]}")
-    target = " (`make column-slow`)" if corner == "slow" else ""
+    target = f" (`make column-{corner}`)"
     lines = [
         f"# Column at {corner}", "",
-        "The column bench runs eight channels on one bias and one co-simulated sequencer from power-down,"
+        "The bench column_long runs eight channels on one bias and one co-simulated sequencer from power-down,"
         " beside a lone dark channel with its own bias, supply and references, for two frames after the wake-up count.", "",
         f"Figures are from the schematic of the bias, OTA, loads and S/H with the extracted core, at the {corner} corner"
         f" ({CORNERS.get(corner, corner)}). They were made by `{' '.join(command)}`{target} on commit"
@@ -57,10 +57,10 @@ def write(path, corner, command, out, wall, cpu, commit):
         "A held sample is the mean of col over the four clk cycles before it is read, 2 us after smp falls."
         " Settle times run from pd falling, which releases nb and pb, to the last time that the node's mean over one"
         " clk cycle leaves 1 mV of its value where the first frame starts.", "",
-        "## Rows", "",
+        "The bench has no rows. The rows column_dark_error and column_wakeup are judged in CI on the bench column,"
+        " which stops after the first frame.", "",
+        "## Figures", "", "| Figure | Value |", "|---|---|",
     ]
-    lines += [line for line in table.read_text().splitlines() if line.startswith("|")]
-    lines += ["", "## Figures", "", "| Figure | Value |", "|---|---|"]
     lines += [f"| {match[1]} | {match[2]} |" for match in figures if match]
     lines += ["", "## Channels", ""]
     lines += [f"- {line}" for line, match in zip(printed, figures) if not match and line.strip()]
