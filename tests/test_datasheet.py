@@ -42,3 +42,18 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         datasheet.read_table(table)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace("no markers here", "block")
+
+
+def test_two_spec_folders_give_one_table(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    for folder in (first, second):
+        folder.mkdir()
+        (folder / "table.md").write_text((CASES / "datasheet_table.md").read_text())
+    (first / "values.csv").write_text((CASES / "datasheet_values.csv").read_text())
+    (second / "values.csv").write_text("row,where,value,unit,netlist\ncolumn_wakeup,tt,12.6,us,schematic\n")
+    table, values = datasheet.gather([first, second])
+    assert len(table) == 2 * len(datasheet.read_table(CASES / "datasheet_table.md"))
+    assert values["column_wakeup"]["tt"][:2] == (12.6, 12.6) and "gain_ratio" in values
+    (second / "values.csv").write_text((CASES / "datasheet_values.csv").read_text())
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gather([first, second])

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write the results of doc/datasheet.md from signoff's spec/table.md and values.csv of one run.
 
-    python3 tools/datasheet.py SPEC_FOLDER RUN_NAME [DATASHEET]
+    python3 tools/datasheet.py SPEC_FOLDER[,SPEC_FOLDER...] RUN_NAME [DATASHEET]
 
 SPEC_FOLDER is the spec folder of a `signoff run` (build/signoff/cradig/spec), and RUN_NAME says
-which run made it. The text between the two result markers of the datasheet is replaced.
+which run made it. Several folders, one for each configuration, give one table in their order.
+The text between the two result markers of the datasheet is replaced.
 """
 
 import csv
@@ -69,6 +70,18 @@ def read_values(path):
     return found
 
 
+def gather(folders):
+    """The tables of several spec folders one after the other, and their values; a row in two fails."""
+    table, values = [], {}
+    for folder in folders:
+        table += read_table(folder / "table.md")
+        found = read_values(folder / "values.csv")
+        if twice := sorted(set(found) & set(values)):
+            raise DatasheetError(f"row {twice[0]} is in more than one of the spec folders")
+        values |= found
+    return table, values
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -111,7 +124,8 @@ def main(argv):
     folder, run_name = Path(argv[1]), argv[2]
     target = Path(argv[3]) if len(argv) == 4 else Path("doc/datasheet.md")
     try:
-        block = results(read_table(folder / "table.md"), read_values(folder / "values.csv"), run_name)
+        table, values = gather([Path(part) for part in str(folder).split(",")])
+        block = results(table, values, run_name)
         target.write_text(replace(target.read_text(), block))
     except DatasheetError as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
