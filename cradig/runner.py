@@ -48,8 +48,12 @@ def run(folder, deck, result):
 
 
 def run_all(jobs, workers=None):
-    """Run (folder, deck, result) jobs on a few threads; any failure raises after all have ended."""
-    workers = workers or int(os.environ.get("CRADIG_JOBS", "3"))
+    """Run (folder, deck, result) jobs side by side; any failure raises after all have ended.
+
+    signoff gives a command bench one core, so its decks run one after another unless CRADIG_JOBS
+    asks for more.
+    """
+    workers = workers or int(os.environ.get("CRADIG_JOBS", "1"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         errors = [future.exception() for future in futures if future.exception()]
