@@ -111,11 +111,13 @@ clean:
 	rm -rf $(BUILD)
 
 # DATASHEET
-# Results, transfer and frame plots from the spec folder of a whole `signoff run`; RUN names it.
+# Results, transfer and frame plots from the spec folders of a whole `signoff run` of the channel
+# and of the column; RUN names the run.
 SPEC ?= $(BUILD)/signoff/cradig/spec
-RUN ?= signoff run signoff/cradig.toml
+COLUMN_SPEC ?= $(BUILD)/signoff/column/spec
+RUN ?= signoff run signoff/cradig.toml and signoff/column.toml
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) tools/datasheet.py $(SPEC) "$(RUN)" doc/datasheet.md
+	$(PYTHON) tools/datasheet.py $(SPEC),$(COLUMN_SPEC) "$(RUN)" doc/datasheet.md
 	$(PYTHON) tools/plot_transfer.py $(SPEC) doc/transfer_corners.png "Transfer bench, extracted core ($(RUN))"
 	$(PYTHON) tools/plot_frame.py $(SPEC)/frame/tt/frame.txt doc/frame_tt.png "$(RUN)"
