@@ -158,8 +158,9 @@ first landing.
        column shares only nb and pb. The wake-up count is judged on the column's frames from
        ready.
      - Rows column_wakeup and column_dark_error (bench column of signoff/column.toml, one
-       frame, tt, in CI), the two-frame bench column_long in the make target column-slow
-       (doc/column_slow.md), and row wakeup for the lone channel at every corner.
+       frame, tt, in CI), the two-frame bench column_long in the make targets column-tt and
+       column-slow (doc/column_tt.md, doc/column_slow.md), and row wakeup for the lone channel
+       at every corner.
    * - R16
      - serious
      - Drawn as three leaf cells, the wires joining bank, switches and comparator would

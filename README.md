@@ -70,7 +70,7 @@ rtl/cradig_seq.sv holds the wake-up count and the frame. tests/logic/ holds a se
 
 ## Column
 
-netlist/cradig_column.spice is eight channels, each its own instance, on one cradig_bias. Only nb and pb are shared, because each channel's OTA makes its own cascode gates from mirrored current. bench/column_circuit.spice holds the column beside a lone channel with its own bias, supply and references, with one sequencer driving both, four dark channels, two that switch gain (30 nA and 3 nA) next to dark ones, and high-gain channels at 0.8 nA and 20 pA. The bench `column` of signoff/column.toml runs it from power-down through the first frame after the wake-up count. It holds the dark channels to the lone channel, and counts the wake-up as met when that frame's dark channels are within the transfer row's 1 % of FS of the lone channel and every gain bit is the one its charge calls for. The bench `column_long` runs a second frame as the settled reference of the first one for every channel, lit ones included. `make column-slow` runs it at slow and writes doc/column_slow.md. `make column-tt` writes doc/column_tt.md, which has not been made yet; the same deck at tt, run with `signoff sim`, read every first frame within 0.0012 % of FS of the second one (doc/design_notes.md).
+netlist/cradig_column.spice is eight channels, each its own instance, on one cradig_bias. Only nb and pb are shared, because each channel's OTA makes its own cascode gates from mirrored current. bench/column_circuit.spice holds the column beside a lone channel with its own bias, supply and references, with one sequencer driving both, four dark channels, two that switch gain (30 nA and 3 nA) next to dark ones, and high-gain channels at 0.8 nA and 20 pA. The bench `column` of signoff/column.toml runs it from power-down through the first frame after the wake-up count. It holds the dark channels to the lone channel, and counts the wake-up as met when that frame's dark channels are within the transfer row's 1 % of FS of the lone channel and every gain bit is the one its charge calls for. The bench `column_long` runs a second frame as the settled reference of the first one for every channel, lit ones included. `make column-tt` and `make column-slow` run it and write doc/column_tt.md and doc/column_slow.md.
 
 A longer column loads the shared bias lines and the references in proportion to its length. Each channel puts 34 um2 of gate on nb and 72 um2 on pb, about 0.2 pF and 0.4 pF, while the bias's output branches stay at 0.5 uA, so the settling of nb and pb after power-down grows about linearly with the channel count. Eight channels settle within 1 mV in 3.8 us at tt, against the 12.6 us that the wake-up count gives. The references see every channel's reset and gain switch at the same clock edges. Through the bench's 500 Ohm and 20 pF, eight channels move vref by 0.62 mV at most, and the dark channels still read within 0.013 % of FS of the lone one. We expect the step to grow with the channel count times the source impedance, so a column of 64 channels wants about 60 Ohm at vref, or a buffer for each group of eight, and a bias for each group of about twelve channels, or a longer count, keeps the wake-up inside the count at slow, where eight channels settle in 7.6 us (doc/column_slow.md).
 
@@ -91,7 +91,7 @@ Ports, operating conditions and frame timing are in doc/datasheet.md.
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone of commit b9efb14 took 2084 s of wall time and 224 CPU-minutes on 8 cores, with one other single-thread simulation (`make column-slow`) on the machine for its first half. It ended `SIGNOFF PASS` for all three configurations. The column's one run is the longest, 35 minutes for 70.5 us of nine channels at tt, and signoff/column.toml runs beside the other configurations, so it sets the wall time. signoff/cradig.toml's spec check took 1805 s and signoff/core.toml under a minute. The wall time of the runs of signoff/cradig.toml adds up to 67 minutes for transfer (18 frames at each corner, one after another), 43 for frame, 35 for offset (90 mismatch runs), 21 for model, 20 for wakeup and 15 for ratio, and every other bench takes under 5. CI thus meets the 30-minute aim within 5 minutes but uses about 75 CPU-minutes more than the 150 we aim at. A loaded machine makes each run slower, since one transfer frame takes 67 s of CPU alone and about twice that inside CI. Fewer transfer currents or a shorter hold in the frame bench would cut the most. The run before it, on commit ab300c7 with the command benches running three decks side by side, took 2596 s and 236 CPU-minutes. The two-frame column bench takes 74 minutes of wall time and 60 CPU-minutes at slow (`make column-slow`, doc/column_slow.md).
+A whole `bash .ci/run` on a clean clone of commit b9efb14 took 2084 s of wall time and 224 CPU-minutes on 8 cores, with one other single-thread simulation (`make column-slow`) on the machine for its first half. It ended `SIGNOFF PASS` for all three configurations. The column's one run is the longest, 35 minutes for 70.5 us of nine channels at tt, and signoff/column.toml runs beside the other configurations, so it sets the wall time. signoff/cradig.toml's spec check took 1805 s and signoff/core.toml under a minute. The wall time of the runs of signoff/cradig.toml adds up to 67 minutes for transfer (18 frames at each corner, one after another), 43 for frame, 35 for offset (90 mismatch runs), 21 for model, 20 for wakeup and 15 for ratio, and every other bench takes under 5. CI thus meets the 30-minute aim within 5 minutes but uses about 75 CPU-minutes more than the 150 we aim at. A loaded machine makes each run slower, since one transfer frame takes 67 s of CPU alone and about twice that inside CI. Fewer transfer currents or a shorter hold in the frame bench would cut the most. The run before it, on commit ab300c7 with the command benches running three decks side by side, took 2596 s and 236 CPU-minutes. The two-frame column bench takes 57 CPU-minutes at tt (`make column-tt`, doc/column_tt.md) and 60 at slow (`make column-slow`, doc/column_slow.md).
 
 Before the model, sequencer benches and column, a whole `bash .ci/run` on a clean clone (commit df27081, 8 cores) took 1097 s of wall time and 129 CPU-minutes, of which signoff/core.toml took about 1 minute and the spec check of signoff/cradig.toml 1038 s. One whole-channel frame of 54 us from the reset operating point took 52 s of CPU inside `signoff sim signoff/cradig.toml transfer --corner tt` with other benches running (34 s on the schematic core with the machine idle, at the first landing). The frame bench (430 us of the whole channel from power-down) took about 10 CPU-minutes at tt with the extracted core, against 6.2 on the schematic.
 

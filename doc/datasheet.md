@@ -87,7 +87,7 @@ The reset switch's own thermal noise leaves about kT/C of the 594 fF on vg, abou
 
 ## Column
 
-A column (netlist/cradig_column.spice) is eight channels on one cradig_bias and one sequencer. Only nb and pb are shared, since each channel's OTA makes its own cascode gates. The column bench runs it from power-down beside a lone channel with its own bias, with two channels switching gain next to dark ones. The bench column stops after the first frame from ready, and the bench column_long runs a second frame as the settled reference (doc/column_slow.md). Each channel loads nb with 34 um2 of gate and pb with 72 um2, and the README says how a longer column scales.
+A column (netlist/cradig_column.spice) is eight channels on one cradig_bias and one sequencer. Only nb and pb are shared, since each channel's OTA makes its own cascode gates. The column bench runs it from power-down beside a lone channel with its own bias, with two channels switching gain next to dark ones. The bench column stops after the first frame from ready, and the bench column_long runs a second frame as the settled reference (doc/column_tt.md, doc/column_slow.md). Each channel loads nb with 34 um2 of gate and pb with 72 um2, and the README says how a longer column scales.
 
 ## Layout
 

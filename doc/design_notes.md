@@ -81,4 +81,4 @@ The noise row is a stretch row, an estimate from schematic .noise with the extra
 - **Dark channels 0.17 % of HG FS away from the lone channel (0.20 % at slow).** clk coupled 1.47 fF into nb in every drawn core, where the clk and nb met3 columns of the comparator ran side by side. Each clk edge kicked nb by about 12 mV, and on the column's nb, loaded eight times, the kick decayed in about 140 ns against about 20 ns alone, so every dark vout sampled about 0.8 mV high. A scratch run without that one capacitor read 0.012 %. The comparator now has a grounded met3 column between clk and nb, which the core continues down to its edge, and nb moved 0.8 um east. The extraction gives 0.056 fF from clk to nb, and the column's dark channels read 0.0128 % at tt in a two-frame run with trtol 1 (`signoff sim signoff/cradig.toml column --corner tt` on the drawn core of commit 3641a9a, before the bench was cut to one frame), and 0.0127 % in CI.
 - **A column run of 75 CPU-minutes.** Two frames of nine channels took 75 minutes at tt and 80 at slow, and signoff starts the runs of project rows last, so CI took 101 minutes. Nine channels cost about 31 times one channel over the same 22 us (556 s against 17.7 s), with 1.3 times the time points, because each iteration's device load and factorisation grew about 25-fold; two lone channels in one deck already cost 2.6 times one. Three changes bring the run down. The bench column stops after the first frame (70.5 us), since the two-frame run at tt showed every first frame within 0.0012 % of FS of the second one. It sets xtrtol=7, because XSPICE devices make ngspice cut trtol from 7 to 1, and over the first 8 us this took 2384 time points against 3899 and 131 s against 178 s. Its first frame read every channel within 3 uV of the trtol=1 run, and the dark error 0.0127 % against 0.0128 %. It also sits in signoff/column.toml, which CI starts beside the other configurations. The one-frame run took 35 minutes of wall time at tt with the machine loaded, and the two-frame run 103. KLU was tried and ran more than four times slower than Sparse on this circuit.
 - **Held samples that followed the output grid.** The first run wrote a 50 ns grid whose points fell on clk edges, so point reads of col depended on the phase. The bench now writes a 10 ns grid and takes the held sample as the mean over four clk cycles.
-- **Wake-up count kept at 48 cycles.** The slowest line of the column at slow is a channel's pcas, within 1 mV of its final value 8.2 us after pd_req falls (7.58 us after pd, `make column-slow` on commit 3641a9a), against the 12.6 us that the count gives, so 4.4 us of margin is left. The first frame from ready then differs from the settled frame by 0.0045 % of FS at slow and 0.0012 % at tt, the dark channels read 0.016 % of FS from the lone one at slow, and the lone channel's wake-up row holds at every corner.
+- **Wake-up count kept at 48 cycles.** The slowest line of the column at slow is a channel's pcas, within 1 mV of its final value 8.2 us after pd_req falls (7.58 us after pd, `make column-slow` on commit 3641a9a), against the 12.6 us that the count gives, so 4.4 us of margin is left. The first frame from ready then differs from the settled frame by 0.0045 % of FS at slow and 0.0018 % at tt (doc/column_tt.md), the dark channels read 0.016 % of FS from the lone one at slow, and the lone channel's wake-up row holds at every corner.
