@@ -48,7 +48,7 @@ def run(folder, deck, result):
 
 
 def run_all(jobs, workers=None):
-    """Run (folder, deck, result) jobs side by side; any failure raises after all have ended.
+    """Run (folder, deck, result) jobs, CRADIG_JOBS at a time; any failure raises after all have ended.
 
     signoff gives a command bench one core, so its decks run one after another unless CRADIG_JOBS
     asks for more.

@@ -72,7 +72,7 @@ rtl/cradig_seq.sv holds the wake-up count and the frame. tests/logic/ holds a se
 
 netlist/cradig_column.spice is eight channels, each its own instance, on one cradig_bias. Only nb and pb are shared, because each channel's OTA makes its own cascode gates from mirrored current. bench/column_circuit.spice holds the column beside a lone channel with its own bias, supply and references, with one sequencer driving both, four dark channels, two that switch gain (30 nA and 3 nA) next to dark ones, and high-gain channels at 0.8 nA and 20 pA. The bench `column` of signoff/column.toml runs it from power-down through the first frame after the wake-up count. It holds the dark channels to the lone channel, and counts the wake-up as met when that frame's dark channels are within the transfer row's 1 % of FS of the lone channel and every gain bit is the one its charge calls for. The bench `column_long` runs a second frame as the settled reference of the first one for every channel, lit ones included. `make column-tt` and `make column-slow` run it and write doc/column_tt.md and doc/column_slow.md.
 
-A longer column loads the shared bias lines and the references in proportion to its length. Each channel puts 34 um2 of gate on nb and 72 um2 on pb, about 0.2 pF and 0.4 pF, while the bias's output branches stay at 0.5 uA, so the settling of nb and pb after power-down grows about linearly with the channel count. Eight channels settle within 1 mV in 3.8 us at tt, against the 12.6 us that the wake-up count gives. The references see every channel's reset and gain switch at the same clock edges. Through the bench's 500 Ohm and 20 pF, eight channels move vref by 0.62 mV at most, and the dark channels still read within 0.013 % of FS of the lone one. We expect the step to grow with the channel count times the source impedance, so a column of 64 channels wants about 60 Ohm at vref, or a buffer for each group of eight, and a bias for each group of about twelve channels, or a longer count, keeps the wake-up inside the count at slow, where eight channels settle in 7.6 us (doc/column_slow.md).
+A longer column loads the shared bias lines and the references in proportion to its length. Each channel puts 34 um2 of gate on nb and 72 um2 on pb, about 0.2 pF and 0.4 pF, while the bias's output branches stay at 0.5 uA, so the settling of nb and pb after power-down grows about linearly with the channel count. Eight channels settle within 1 mV in 3.8 us at tt (bench column in the CI run on b9efb14, schematic with the extracted core), against the 12.6 us that the wake-up count gives. The references see every channel's reset and gain switch at the same clock edges. Through the bench's 500 Ohm and 20 pF, eight channels move vref by 0.62 mV at most, and the dark channels still read within 0.013 % of FS of the lone one. We expect the step to grow with the channel count times the source impedance, so a column of 64 channels wants about 60 Ohm at vref, or a buffer for each group of eight, and a bias for each group of about twelve channels, or a longer count, keeps the wake-up inside the count at slow, where eight channels settle in 7.6 us (doc/column_slow.md).
 
 ## Running it
 
