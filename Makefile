@@ -63,10 +63,14 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# A high-gain and a gain-switched frame at typical, with a plot of the output.
+# A high-gain and a gain-switched frame at typical, with a plot of the output under build/.
+MAIN_RUN := $(BUILD)/main
 main: all
-	signoff sim $(CONFIG) frame --corner tt
-	$(PYTHON) tools/plot_frame.py $(BUILD)/signoff/cradig.sim.frame/spec/frame/tt/frame.txt doc/frame_tt.png
+	@echo "main: the frame bench at tt, the whole channel from power-down through four frames"
+	@echo "main: one ngspice run of about 3 minutes on one core, quiet until it ends"
+	signoff sim $(CONFIG) frame --corner tt --out $(MAIN_RUN)
+	$(PYTHON) tools/plot_frame.py $(MAIN_RUN)/spec/frame/tt/frame.txt $(BUILD)/frame_tt.png "make main"
+	@echo "main: plot in $(BUILD)/frame_tt.png, figures and log under $(MAIN_RUN)/spec"
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
@@ -116,8 +120,11 @@ clean:
 SPEC ?= $(BUILD)/signoff/cradig/spec
 COLUMN_SPEC ?= $(BUILD)/signoff/column/spec
 RUN ?= signoff run signoff/cradig.toml and signoff/column.toml
-.PHONY: datasheet
-datasheet:
+# The committed frame plot is remade only here, from the frame bench of that run.
+.PHONY: datasheet frame-plot
+datasheet: frame-plot
 	$(PYTHON) tools/datasheet.py $(SPEC),$(COLUMN_SPEC) "$(RUN)" doc/datasheet.md
 	$(PYTHON) tools/plot_transfer.py $(SPEC) doc/transfer_corners.png "Transfer bench, extracted core ($(RUN))"
+
+frame-plot:
 	$(PYTHON) tools/plot_frame.py $(SPEC)/frame/tt/frame.txt doc/frame_tt.png "$(RUN)"

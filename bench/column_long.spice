@@ -6,10 +6,10 @@ CRADIG column of eight channels on one bias, from power-down, beside a lone dark
 * The second frame is the settled reference of the first one.
 * The run is written on the 10 ns grid of linearize, since every step of nine channels would
 * make a file of about 100 MB. The longest step stays 50 ns, as in the other whole-channel benches.
-* XSPICE devices make ngspice cut trtol from 7 to 1. The column keeps 7 through xtrtol, which
-* takes a third fewer steps; the dark channels read alike either way (doc/design_notes.md).
+* XSPICE devices make ngspice cut trtol from 7 to 1. xtrtol sets twice the default, as in the
+* other whole-channel benches; the dark channels read alike either way (doc/design_notes.md).
 .control
-set xtrtol=7
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(pd_req) v(pd) v(rst) v(smp) v(vref) v(lone_vref) v(xcolumn.nb) v(xcolumn.pb)

@@ -23,7 +23,7 @@ xphotodiode iin 0 light photodiode
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rst) v(pd) v(smp) i(vvdda)
+save v(rst) v(pd) i(vvdda)
 tran 50n 88u
-wrdata supply.txt v(rst) v(pd) v(smp) i(vvdda)
+wrdata supply.txt v(rst) v(pd) i(vvdda)
 .endc

@@ -22,7 +22,10 @@ xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
 
 * CONTROL
+* The sequencer's XSPICE devices make ngspice cut trtol to 1. xtrtol sets it to twice the default,
+* as in the transfer bench's frames.
 .control
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(col) v(smp) v(rst) v(gain) v(light) v(iin) v(vref) v(pd_req)

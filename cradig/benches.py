@@ -15,10 +15,7 @@ class BenchError(Exception):
 
 # FRAME
 def frame(data):
-    found = frames.find(data, waves.logic_level(data))
-    figures = frames.frame_figures(found, [0, 1, 0, 1])
-    figures["hold_drift_mv"] = abs(frames.held_drift(data, found[2], 200e-6)) * 1e3
-    return figures
+    return frames.frame_figures(frames.find(data, waves.logic_level(data)), [0, 1, 0, 1])
 
 
 # FULL SCALE

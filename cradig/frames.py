@@ -69,8 +69,3 @@ def frame_figures(frames, expected_gains):
         "gain_errors": sum(frame.gain != expected for frame, expected in zip(frames, expected_gains)),
     }
 
-
-def held_drift(data, frame, gap):
-    """Change of the held sample on col from SETTLE after smp falls to gap after it, in volts."""
-    time, col = waves.signal(data, "time"), waves.signal(data, "col")
-    return waves.at(time, col, frame.sample + gap) - waves.at(time, col, frame.sample + SETTLE)

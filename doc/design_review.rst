@@ -23,7 +23,7 @@ First review
      - At ss, 1.7 V, -40 C standard-Vt halves of S2 and the sample switch stop conducting
        between about 0.86 and 1.2 V, so a 20 nA low-gain frame drops 0.2 V across S2.
      - S2 and the sample switch are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt.
-     - Rows switch_s2_ron (bench switch, S2 below 15 kOhm over 0.75 to 1.35 V) and
+     - Rows switch_s2_ron (bench switch, S2 of the extracted core below 15 kOhm over 0.75 to 1.35 V) and
        sample_switch_ron (bench sh, below 200 kOhm) at every corner; frame_switch and
        transfer_error at slow.
    * - R2
@@ -35,10 +35,12 @@ First review
    * - R3
      - serious
      - With slow transistors and low MiM capacitors a 110 fF unit sets the gain bit at 48 fC.
-     - Unit capacitor of 125 fF (7.75 um square).
-     - Row fullscale_hg at slow, and crossing ss_cold_lowrc of ``make crossings`` (slow
-       transistors, 1.7 V, -40 C, low passives), which read 54.5 fC on the extracted core
-       (doc/crossings.md).
+     - Unit capacitor of 125 fF (7.75 um square), since sized to 7.64 um square (122.9 fF with
+       its wiring) so that the chain's conversion gain is that of 125 fF.
+     - Row fullscale_hg at slow, and crossing ss_cold_lowrc (slow transistors, 1.7 V, -40 C,
+       low passives), which read 54.5 fC on the extracted core with the 7.75 um unit
+       (``make crossings``, doc/crossings.md) and 53.0 fC with the 7.64 um unit
+       (``signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc``).
    * - R4
      - serious
      - One clock edge carried smp falling, rst rising, the gain-latch clear and the gain
@@ -99,7 +101,9 @@ Second review
        vout at vref.
      - The sequencer keeps rst high from the cycle after 208, through the wake-up count and
        while ready, until the next frame's reset ends.
-     - Row frame_hold_drift: bench frame reads col over a 200 us gap under 1 nA.
+     - Row frame_hold_drift: bench sh reads col over 200 us at a 0.5 nA frame's level with
+       vout at vref, as the reset holds it between frames (bench frame held a 200 us gap
+       until this landing, doc/design_notes.md).
    * - R11
      - serious
      - A stale 1 in the comparator's output latch sets the gain latch again at the first
@@ -192,7 +196,7 @@ first landing.
      - minor
      - The offset bench fed nb from an ideal 1 uA source and a bench mirror.
      - nb comes from cradig_bias, and the bench drives the whole core's vout input through
-       1 kOhm and reads the decision at latched_gain.
+       1 kOhm and reads each strobe's decision at cmp, the comparator's output in the core.
      - Row comparator_offset on the extracted core.
    * - R20
      - serious
@@ -203,3 +207,68 @@ first landing.
        operating point is the powered-down state that the sequencer's reset gives.
      - A scratch deck of the sequencer alone read pd = 1.8 V at t = 0 and 0 V after the
        release; benches frame, wakeup and supply start from it.
+
+Review of the low-noise mode, the drawn channel and the CPU budget
+------------------------------------------------------------------
+
+The plans for a low-noise mode, for drawing the rest of the channel and for the CPU budget
+were read against the landed netlists, benches and run records. R24 is closed by the benches
+of this landing. R21 and R22 belong to the low-noise mode, and R23 and R25 to drawing the S/H
+and the channel, none of which is built yet, so those four are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - serious
+     - In low-noise mode with smp rising at cycle 10, the hold still carries the last
+       frame's signal and kicks vout by about 45 mV. With 8 pF on vout the high-gain loop
+       leaves 5.7 to 7.4 % of that kick at the reset sample, 2,100 to 3,000 e- that follow the
+       last frame.
+     - smp rises at cycle 12, while rst is still high and the loop has unity feedback. The
+       low-noise frame is 217 cycles.
+     - Not built yet. The low-noise frame bench is to run frames back to back from
+       power-down and compare a dark frame after a frame near high-gain full scale with a
+       dark frame after a dark frame, within 0.1 mV at vout.
+   * - R22
+     - serious
+     - A low-noise row holding the charge read with the nominal unit at every corner can
+       only fail, because the unit moves about 11 % with the capacitor corner.
+     - The absolute charge is held at tt alone. At every corner each low-noise frame is held
+       to a standard-mode frame of the same current, scaled by 47.5/50, within 2 %.
+     - Not built yet. Rows lownoise_charge (tt) and lownoise_vs_standard (every corner) of the
+       low-noise frame bench.
+   * - R23
+     - serious
+     - Both circuit faults patch the S/H's schematic. Once the S/H is drawn, every bench
+       simulates its extraction, neither patch changes a simulated device, and CI fails.
+     - The S/H's faults move into its layout script (build = "make layout") in the change
+       that draws it, still aimed at sample_switch_ron and model_hg_inl.
+     - Not built yet. The faults stay in tests/faults as patches of netlist/cradig_sh.spice
+       while the S/H is a schematic, caught in ``signoff run signoff/cradig.toml``.
+   * - R24
+     - serious
+     - The CPU table dated from the first landing while CI measured 210 to 224 CPU-minutes,
+       and the planned work adds more, against 120 minutes on a two-core machine.
+     - The frame bench's 200 us hold gap moved to the S/H bench, the offset bench searches
+       over strobe decisions instead of a slow ramp, and the whole-channel benches with the
+       co-simulated sequencer keep trtol at 7 through xtrtol. Each cut was compared with the
+       figures of the run before it (doc/design_notes.md).
+     - The clean-clone CI run of this landing, with its CPU time and each bench's
+       CPU-minutes in the README.
+   * - R25
+     - serious
+     - The channel's own configuration takes netlist/cradig_channel.spice as its LVS
+       reference, which LVS refuses while it holds ideal wire loads, and capacitors to ground
+       alone drop the vout-to-vg coupling, 0.8 % of ratio a femtofarad.
+     - The channel netlist holds no ideal element, and the wiring reaches the models
+       configuration as parasitics written from the channel's extraction or as the extracted
+       channel itself, chosen by measurement.
+     - Not built yet. The channel configuration's LVS, and gain_ratio against the channel's
+       extracted ratio at tt.

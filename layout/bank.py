@@ -7,8 +7,8 @@ import rows
 from rows import LI, LICON, MCON, MET1, MET2, MET3, MET4, PSDM, TAP, VIA1, VIA2, VIA3, rect
 
 
-UNIT = 7.75
-GAP = 3.3  # capm to capm, so a 0.5 um met3 wire in a channel clears Magic's 1.34 um capm spacing
+UNIT = 7.64  # 122.9 fF with its wiring, for 125 fF of conversion gain through the S/H
+GAP = 3.41  # capm to capm, so a 0.5 um met3 wire in a channel clears Magic's 1.34 um capm spacing
 PITCH = UNIT + GAP
 COLUMNS, ROWS = 9, 7
 X0, Y0 = mim.ENCLOSURE, 1.5  # capm corner of the south-west unit

@@ -58,11 +58,11 @@ if __name__ == "__main__":
     import os
 
     lib = gdstk.Library()
-    unit = mim_unit(lib, 7.75, 7.75)
+    unit = mim_unit(lib, 7.64, 7.64)
     top = lib.new_cell("cradig_mim_test")
     top.add(gdstk.Reference(unit, (0.2, 1.0)))
-    x0, y0, x1, y1 = strap_end(7.75, 7.75)
+    x0, y0, x1, y1 = strap_end(7.64, 7.64)
     top.add(gdstk.Label("top", (0.2 + (x0 + x1) / 2, 1.0 + (y0 + y1) / 2), layer=71, texttype=5))
-    top.add(gdstk.Label("bottom", (0.2 + 4.0, 1.0 + 7.85), layer=70, texttype=5))
+    top.add(gdstk.Label("bottom", (0.2 + 4.0, 1.0 + 7.74), layer=70, texttype=5))
     os.makedirs("build/scratch/bank", exist_ok=True)
     lib.write_gds("build/scratch/bank/cradig_mim_test.gds")

@@ -18,9 +18,9 @@ SETTLE = 2e-6                      # col read after smp falls
 STEP = 25e-9                       # integration step, a tenth of a cycle
 
 # MIM MISMATCH
-# sky130 MiM: 0.47 % over sqrt(area in um2), for one 7.75 um square unit.
+# sky130 MiM: 0.47 % over sqrt(area in um2), for one 7.64 um square unit.
 MIM_MISMATCH_PCT_UM = 0.47
-UNIT_SIDE_UM = 7.75
+UNIT_SIDE_UM = 7.64
 BANK_UNITS = 31
 
 LISTS = ("gain_vout", "gain", "switch_vout", "switch_charge", "sh_vout", "sh_col", "ron_vout", "ron")

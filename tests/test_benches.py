@@ -5,15 +5,6 @@ from cradig import benches, frames, waves
 from synthetic import VDIG, Builder, frame_run
 
 
-def test_hold_drift_reads_the_column_change(tmp_path):
-    build = frame_run([(10e-6, 0.0, 0.9, 0)], stop=300e-6)
-    build.ramp("col", 70e-6, 262e-6, 0.9, 0.897)
-    data = waves.read(build.write(tmp_path / "run.txt"))
-    found = frames.find(data, 0.9)
-    # 200 us after smp falls is 262 us, where the ramp has lost 3 mV.
-    assert frames.held_drift(data, found[0], 200e-6) * 1e3 == pytest.approx(-3.0, abs=0.05)
-
-
 def low_gain_frame(tmp_path, knee_pc, current_na=50.0, switch_us=3.5):
     """vout rises 1/(32 x 125 fF) per coulomb after the switch, then flattens above knee_pc."""
     build = Builder(52e-6)

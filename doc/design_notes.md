@@ -82,3 +82,32 @@ The noise row is a stretch row, an estimate from schematic .noise with the extra
 - **A column run of 75 CPU-minutes.** Two frames of nine channels took 75 minutes at tt and 80 at slow, and signoff starts the runs of project rows last, so CI took 101 minutes. Nine channels cost about 31 times one channel over the same 22 us (556 s against 17.7 s), with 1.3 times the time points, because each iteration's device load and factorisation grew about 25-fold; two lone channels in one deck already cost 2.6 times one. Three changes bring the run down. The bench column stops after the first frame (70.5 us), since the two-frame run at tt showed every first frame within 0.0012 % of FS of the second one. It sets xtrtol=7, because XSPICE devices make ngspice cut trtol from 7 to 1, and over the first 8 us this took 2384 time points against 3899 and 131 s against 178 s. Its first frame read every channel within 3 uV of the trtol=1 run, and the dark error 0.0127 % against 0.0128 %. It also sits in signoff/column.toml, which CI starts beside the other configurations. The one-frame run took 35 minutes of wall time at tt with the machine loaded, and the two-frame run 103. KLU was tried and ran more than four times slower than Sparse on this circuit.
 - **Held samples that followed the output grid.** The first run wrote a 50 ns grid whose points fell on clk edges, so point reads of col depended on the phase. The bench now writes a 10 ns grid and takes the held sample as the mean over four clk cycles.
 - **Wake-up count kept at 48 cycles.** The slowest line of the column at slow is a channel's pcas, within 1 mV of its final value 8.2 us after pd_req falls (7.58 us after pd, `make column-slow` on commit 3641a9a), against the 12.6 us that the count gives, so 4.4 us of margin is left. The first frame from ready then differs from the settled frame by 0.0045 % of FS at slow and 0.0018 % at tt (doc/column_tt.md), the dark channels read 0.016 % of FS from the lone one at slow, and the lone channel's wake-up row holds at every corner.
+
+## CI time
+
+CI measured 210 CPU-minutes on a clean clone of a50754d against the 150 we allow, most of it in whole-channel frames. Each cut below was compared with the figures of that run (doc/datasheet.md as generated from it), and none moves a figure by more than the amount stated. The scratch runs named here were `signoff sim` runs of one bench on the tree being changed, with the core extracted and every other block a schematic.
+
+- **A 200 us hold gap in the frame bench.** Between the 0.5 nA frame and the 20 nA frame the frame bench held its sample for 200 us with the integrator in reset, which made the run 429 us long. The frames now run back to back (229 us), and the S/H bench holds a second sample at 0.95 V, a 0.5 nA frame's level, for 200 us with vout at vref, and prints hold_drift_mv from col, as the frame bench did. Row frame_hold_drift now reads that figure. The frame bench's charge figures moved by at most 0.004 % (frame_charge 2.7513 % against 2.7536 % at tt, frame_switch 0.2184, 0.2865 and 0.2088 % against 0.2221, 0.2900 and 0.2072 % at tt, slow and fast).
+- **The frame's hold drift was mostly gmin.** The frame bench read 0.0199, 0.0256 and 0.0646 mV at tt, slow and fast (repeated on a50754d with the hold node saved). The S/H bench with ngspice's default gmin and the frame's held level (0.954, 0.927 and 0.989 V) reads 0.0210, 0.0266 and 0.0658 mV, so the two benches agree within 0.0012 mV. The default gmin puts 1e-12 S across each junction on the hold node, which the S/H bench already lowers to 1e-15 S to leave the junctions' own leakage. With it the S/H bench reads 0.0001, 0.0000 and 0.0487 mV, so the row's figure falls by up to 0.026 mV against its limit of 1 mV.
+- **trtol of 1 with the co-simulated sequencer.** XSPICE devices make ngspice cut trtol from 7 to 1. The frame and wake-up benches now set xtrtol=14, twice the default, and the transfer, model and ratio benches, which drive the controls from sources, set trtol=14. On one frame-bench run at tt, xtrtol=14 took 22 % fewer iterations than 7 (293,571 against 379,042, 209 s against 270 s side by side), and on one transfer frame trtol=14 took 22 % fewer than 7. Figures against the run before: frame_charge 2.7543 % at tt, frame_switch 0.2230, 0.2788 and 0.2110 %, wakeup 12.625 us and wakeup_vg_hold 0.1915, 0.4826 and 0.1370 mV at every corner (unchanged), transfer at tt with every point within 0.0008 % of FS of trtol=7 (transfer_error 0.0080 against 0.0072 %, hg_inl 0.0128 against 0.0125 %), model_agreement 0.0917 against 0.0930 % of FS at tt, gain_ratio 31.955 to 32.090 at 3 sigma against 31.96 to 32.09, and the column's dark error 0.01262 against 0.01269 % with the wake-up at 12.63 us.
+- **A slow ramp in the offset bench.** The offset bench ramped vin across vth at 0.1 mV a strobe for 17 us with a 5 ns step, about 20 s of CPU a run and 90 runs in CI. It now searches over strobe decisions, reading the comparator's output latch (cmp, labelled in the drawn core) after each strobe. The first strobe after win sets cmp on purpose with vin 30 mV above vth, because the gain switch that follows kicks vin by about 90 mV and the preamplifier takes about 1 us to recover, and the gain state moves the trip point by under 0.001 mV. Seven slots of three strobes then halve a 3 mV step each time. Each slot strobes once below the bracket to clear cmp and twice at the trial level, because each decision moves the next strobe's trip point by about 0.2 mV in its own direction (the latch's precharge kick on the preamplifier outputs has not died away 125 ns later). The figure is the middle of a final bracket of 0.094 mV, and the deck prints none when a strobe is not at a rail or the bracket is missing. A run takes about 9 s of CPU (5,100 time points against 10,500). Over the same 30 samples the 3 sigma bounds moved from -1.328 to 1.566 mV to -1.396 to 1.470 at tt, from -1.267 to 1.654 to -1.369 to 1.593 at slow, and from -1.889 to 2.021 to -1.958 to 1.933 at fast, at most 0.1 mV. Single samples moved by up to 0.163 mV. A 0.01 mV-a-strobe ramp with the same history, run for every sample as a reference, agrees with the search within 0.072 mV, and the old ramp read 0.03 to 0.16 mV above it, from its 0.1 mV steps and its lag on a moving input.
+- **The supply bench keeps trtol at 1.** Its power-down current at fast, the mean of clocked input currents over 10 us, read 0.62 nA at trtol 1, 2.32 nA at 7 and 3.63 nA at 14, so the power-down figure needs the tight step. The bench is short and keeps ngspice's setting.
+- **Saved nodes.** The frame bench no longer saves iin and valid, which nothing read. The saved lists of the other whole-channel benches hold only what their figures and plots read.
+- **Maximum step.** A maximum step of 125 ns or 250 ns in place of 50 ns changed the transfer frame's time points by under 0.1 %, since the clock edges set the step: about 80 time points a cycle, most within 1 ns of an edge. Clock edges of 1 ns instead of 0.15 ns saved 9 % and gear integration cost 26 % more, so neither was kept.
+- **Seven runs at once, not eight.** On this machine's 8 cores one transfer frame took 41 s of CPU alone, 37 to 41 s with five to seven copies side by side and about 51 s with eight. CI used to run eight runs of signoff/cradig.toml beside the column's one. It now gives the column one core and the other configurations two fewer than nproc.
+
+## Absolute gain
+
+Row frame_charge reads the charge of a high-gain and a gain-switched frame with the nominal 125 fF unit and ratio 32, so every gain error of the chain shows in it. It read 2.75 % against 3 % at tt, and the model bench's parameters at tt account for it (`signoff sim signoff/cradig.toml modelcurve --corner tt`, on a50754d):
+
+| Term | Before | After |
+|---|---|---|
+| Feedback unit with its wiring | 126.32 fF, reads -1.05 % | 122.85 fF, reads +1.75 % |
+| S/H slope, col against vout | 0.98673, -1.33 % | 0.98673, -1.33 % |
+| Ramp lag with the hold, over 50 us | 215.0 ns, -0.43 % | 219.8 ns, -0.44 % |
+| Product | -2.78 % | -0.04 % |
+| frame_charge at tt (HG, LG) | 2.75 % (-2.75, -2.54) | 0.23 % (-0.01, +0.23) |
+
+- **A follower closer to unity gain was tried first.** In a scratch DC sweep of the follower and its sink at tt, col follows the hold with a slope of 0.9848. The follower's own output conductance (1.36 uS) and the sink's (0.37 uS) against its gm of 114 uS set it, since the follower's drain sits at vdda while its source moves. L 1 at W 96 raised the slope to 0.9864, and with a sink of twice the length to 0.9876, for twice the gate area on the hold, which would move frame_charge by about 0.3 % of the 1.3 % needed. A drain that follows the source would need a second device in the isolated well. The follower stays as it is.
+- **The unit is sized for the chain.** Every MiM unit of the bank is now 7.64 um square (121.4 fF by the kit's model, 122.9 fF with the feedback unit's wiring), in place of 7.75 um (124.8 fF, 126.3 fF). The array keeps its pitch of 11.05 um, so the channels between units widen from 3.30 to 3.41 um and no wire moves. DRC and LVS are clean, and the extraction gives 1.37 fF from vg to vout (1.38 fF before). On the extracted core the core's ratio reads 32.028 at tt with no mismatch (`signoff sim signoff/core.toml coreratio --corner tt --samples 0`), and frame_charge 0.23 % at tt, frame_switch 0.24 % (`signoff sim signoff/cradig.toml frame --corner tt`). At slow the high-gain full scale falls from 72.0 to 70.0 fC against 50 fC, and to 53.0 fC (from 54.5) at the crossing of slow transistors, 1.7 V, -40 C and low passives (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`). The low-gain full scale stays at the largest charge tested, 2.64 pC. Phase margin is 72.5 deg at fast, as before.
+- The unit moves with the capacitor corner (about +11 % and -11 %), so frame_charge stays a tt row and frame_switch holds the corners.
