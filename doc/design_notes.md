@@ -95,6 +95,7 @@ CI measured 210 CPU-minutes on a clean clone of a50754d against the 150 we allow
 - **Saved nodes.** The frame bench no longer saves iin and valid, which nothing read. The saved lists of the other whole-channel benches hold only what their figures and plots read.
 - **Maximum step.** A maximum step of 125 ns or 250 ns in place of 50 ns changed the transfer frame's time points by under 0.1 %, since the clock edges set the step: about 80 time points a cycle, most within 1 ns of an edge. Clock edges of 1 ns instead of 0.15 ns saved 9 % and gear integration cost 26 % more, so neither was kept.
 - **Seven runs at once, not eight.** On this machine's 8 cores one transfer frame took 41 s of CPU alone, 37 to 41 s with five to seven copies side by side and about 51 s with eight. CI used to run eight runs of signoff/cradig.toml beside the column's one. It now gives the column one core and the other configurations two fewer than nproc.
+- **Result.** `bash .ci/run` on a clean clone of 12d676a took 1237 s of wall time and 127 CPU-minutes, against 1889 s and 210 before, and every configuration ended SIGNOFF PASS. The README gives each bench's minutes from that run.
 
 ## Absolute gain
 
