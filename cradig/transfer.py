@@ -90,7 +90,7 @@ vvth vth_source 0 {vth}
 vlight light 0 {light_na}
 xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
-* Twice the default truncation tolerance: a fifth fewer iterations, held samples within 5 uV.
+* Twice the default truncation tolerance: a fifth fewer iterations, held samples within 10 uV.
 .option trtol=14
 .control
 set wr_singlescale

@@ -260,8 +260,8 @@ and the channel, none of which is built yet, so those four are listed in signoff
        over strobe decisions instead of a slow ramp, and the whole-channel benches with the
        co-simulated sequencer keep trtol at 7 through xtrtol. Each cut was compared with the
        figures of the run before it (doc/design_notes.md).
-     - The clean-clone CI run of this landing, with its CPU time and each bench's
-       CPU-minutes in the README.
+     - ``bash .ci/run`` on a clean clone of 12d676a: 1237 s of wall time and 127 CPU-minutes,
+       with each bench's minutes in the README.
    * - R25
      - serious
      - The channel's own configuration takes netlist/cradig_channel.spice as its LVS

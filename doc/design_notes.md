@@ -92,8 +92,8 @@ CI measured 210 CPU-minutes on a clean clone of a50754d against the 150 we allow
 - **trtol of 1 with the co-simulated sequencer.** XSPICE devices make ngspice cut trtol from 7 to 1. The frame and wake-up benches now set xtrtol=14, twice the default, and the transfer, model and ratio benches, which drive the controls from sources, set trtol=14. On one frame-bench run at tt, xtrtol=14 took 22 % fewer iterations than 7 (293,571 against 379,042, 209 s against 270 s side by side), and on one transfer frame trtol=14 took 22 % fewer than 7. Figures against the run before: frame_charge 2.7543 % at tt, frame_switch 0.2230, 0.2788 and 0.2110 %, wakeup 12.625 us and wakeup_vg_hold 0.1915, 0.4826 and 0.1370 mV at every corner (unchanged), transfer at tt with every point within 0.0008 % of FS of trtol=7 (transfer_error 0.0080 against 0.0072 %, hg_inl 0.0128 against 0.0125 %), model_agreement 0.0917 against 0.0930 % of FS at tt, gain_ratio 31.955 to 32.090 at 3 sigma against 31.96 to 32.09, and the column's dark error 0.01262 against 0.01269 % with the wake-up at 12.63 us.
 - **A slow ramp in the offset bench.** The offset bench ramped vin across vth at 0.1 mV a strobe for 17 us with a 5 ns step, about 20 s of CPU a run and 90 runs in CI. It now searches over strobe decisions, reading the comparator's output latch (cmp, labelled in the drawn core) after each strobe. The first strobe after win sets cmp on purpose with vin 30 mV above vth, because the gain switch that follows kicks vin by about 90 mV and the preamplifier takes about 1 us to recover, and the gain state moves the trip point by under 0.001 mV. Seven slots of three strobes then halve a 3 mV step each time. Each slot strobes once below the bracket to clear cmp and twice at the trial level, because each decision moves the next strobe's trip point by about 0.2 mV in its own direction (the latch's precharge kick on the preamplifier outputs has not died away 125 ns later). The figure is the middle of a final bracket of 0.094 mV, and the deck prints none when a strobe is not at a rail or the bracket is missing. A run takes about 9 s of CPU (5,100 time points against 10,500). Over the same 30 samples the 3 sigma bounds moved from -1.328 to 1.566 mV to -1.396 to 1.470 at tt, from -1.267 to 1.654 to -1.369 to 1.593 at slow, and from -1.889 to 2.021 to -1.958 to 1.933 at fast, at most 0.1 mV. Single samples moved by up to 0.163 mV. A 0.01 mV-a-strobe ramp with the same history, run for every sample as a reference, agrees with the search within 0.072 mV, and the old ramp read 0.03 to 0.16 mV above it, from its 0.1 mV steps and its lag on a moving input.
 - **The supply bench keeps trtol at 1.** Its power-down current at fast, the mean of clocked input currents over 10 us, read 0.62 nA at trtol 1, 2.32 nA at 7 and 3.63 nA at 14, so the power-down figure needs the tight step. The bench is short and keeps ngspice's setting.
-- **Saved nodes.** The frame bench no longer saves iin and valid, which nothing read. The saved lists of the other whole-channel benches hold only what their figures and plots read.
-- **Maximum step.** A maximum step of 125 ns or 250 ns in place of 50 ns changed the transfer frame's time points by under 0.1 %, since the clock edges set the step: about 80 time points a cycle, most within 1 ns of an edge. Clock edges of 1 ns instead of 0.15 ns saved 9 % and gear integration cost 26 % more, so neither was kept.
+- **Saved nodes.** The frame bench no longer saves iin and valid, the transfer frames vout, and the supply bench smp, which nothing read.
+- **Maximum step.** A maximum step of 125 ns in place of 50 ns changed one transfer frame's time points by under 0.1 %, since the clock edges set the step: about 80 time points a cycle, most within 1 ns of an edge. Clock edges of 1 ns instead of 0.15 ns saved 9 % of the time points and gear integration took 26 % more, so neither was kept. KLU had not finished that frame after ten minutes, against 41 s with Sparse.
 - **Seven runs at once, not eight.** On this machine's 8 cores one transfer frame took 41 s of CPU alone, 37 to 41 s with five to seven copies side by side and about 51 s with eight. CI used to run eight runs of signoff/cradig.toml beside the column's one. It now gives the column one core and the other configurations two fewer than nproc.
 - **Result.** `bash .ci/run` on a clean clone of 12d676a took 1237 s of wall time and 127 CPU-minutes, against 1889 s and 210 before, and every configuration ended SIGNOFF PASS. The README gives each bench's minutes from that run.
 
