@@ -63,14 +63,15 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# A high-gain and a gain-switched frame at typical, with a plot of the output under build/.
+# The frame bench at typical, both modes, with a plot of the output under build/.
 MAIN_RUN := $(BUILD)/main
 main: all
-	@echo "main: the frame bench at tt, the whole channel from power-down through four frames"
-	@echo "main: one ngspice run of about 3 minutes on one core, quiet until it ends"
+	@echo "main: the frame bench at tt, the whole channel from power-down through four standard and six low-noise frames"
+	@echo "main: one ngspice run of about 7 minutes on one core, quiet until it ends"
 	signoff sim $(CONFIG) frame --corner tt --out $(MAIN_RUN)
 	$(PYTHON) tools/plot_frame.py $(MAIN_RUN)/spec/frame/tt/frame.txt $(BUILD)/frame_tt.png "make main"
-	@echo "main: plot in $(BUILD)/frame_tt.png, figures and log under $(MAIN_RUN)/spec"
+	$(PYTHON) tools/plot_lownoise.py $(MAIN_RUN)/spec/frame/tt/frame.txt $(BUILD)/lownoise_tt.png "make main"
+	@echo "main: plots in $(BUILD)/frame_tt.png and $(BUILD)/lownoise_tt.png, figures and log under $(MAIN_RUN)/spec"
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
@@ -120,7 +121,7 @@ clean:
 SPEC ?= $(BUILD)/signoff/cradig/spec
 COLUMN_SPEC ?= $(BUILD)/signoff/column/spec
 RUN ?= signoff run signoff/cradig.toml and signoff/column.toml
-# The committed frame plot is remade only here, from the frame bench of that run.
+# The committed frame plots are remade only here, from the frame bench of that run.
 .PHONY: datasheet frame-plot
 datasheet: frame-plot
 	$(PYTHON) tools/datasheet.py $(SPEC),$(COLUMN_SPEC) "$(RUN)" doc/datasheet.md
@@ -128,3 +129,4 @@ datasheet: frame-plot
 
 frame-plot:
 	$(PYTHON) tools/plot_frame.py $(SPEC)/frame/tt/frame.txt doc/frame_tt.png "$(RUN)"
+	$(PYTHON) tools/plot_lownoise.py $(SPEC)/frame/tt/frame.txt doc/lownoise_tt.png "$(RUN)"

@@ -26,6 +26,7 @@ clone_vth lone_vth 0 5p
 vrstn rst_n 0 pwl(0 0 0.625u 0 0.6252u {vdig})
 vpdreq pd_req 0 pwl(0 {vdig} {release} {vdig} {release+0.2n} 0)
 vstart start 0 {vdig}
+vlownoise lownoise 0 0
 vvth vth_source 0 1.25
 vlight0 light0 0 0
 vlight1 light1 0 30

@@ -12,6 +12,7 @@ CRADIG analog supply current in power-down with clk running, and over a frame
 vrstn rst_n 0 pwl(0 0 0.625u 0 0.6252u {vdig})
 vpdreq pd_req 0 pwl(0 {vdig} 20.125u {vdig} 20.1252u 0)
 vstart start 0 pwl(0 0 30.125u 0 30.1252u {vdig} 36.125u {vdig} 36.1252u 0)
+vlownoise lownoise 0 0
 vvth vth_source 0 1.25
 vlight light 0 1
 

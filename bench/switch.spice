@@ -1,4 +1,4 @@
-CRADIG S2 on-resistance over the output range, in the drawn core
+CRADIG S2 and reset-only load switch on-resistance over the output range
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
@@ -20,6 +20,8 @@ raz az_source az 1k
 vwin win_source 0 {vdig}
 rwin win_source win 1k
 vvout vout 0 0.75
+vrld rld_source 0 {vdig}
+rrld rld_source rld 1k
 
 * GAIN LATCH
 * The latch is bistable at a DC operating point, so low gain is set by .nodeset and held for
@@ -33,13 +35,17 @@ lhold latch_high xdut.xswitches_low_gain 1e12
 xdut vg vout vref vth clk rst az win pd latched_gain vdda 0 nb cradig_core
 iprobe 0 xdut.plate_b 1u
 
+* The reset-only load's switch, held on as in a low-noise frame, with its own probe current.
+xload vg vout rld vdda 0 cradig_load
+iprobe_load 0 xload.reset_load 1u
+
 * LOADS
 cgain latched_gain 0 5f
 
 * CONTROL
 .csparam vdig_level={vdig}
 .control
-save v(vout) v(xdut.plate_b) v(xdut.xswitches_low_gain) v(xdut.xswitches_high_gain)
+save v(vout) v(xdut.plate_b) v(xload.reset_load) v(xdut.xswitches_low_gain) v(xdut.xswitches_high_gain)
 dc vvout 0.75 1.35 0.01
 let low_gain_min = vecmin(v(xdut.xswitches_low_gain))
 let high_gain_max = vecmax(v(xdut.xswitches_high_gain))
@@ -50,5 +56,8 @@ else
   let s2_ron_max_kohm = vecmax(s2_ron_kohm)
   echo "s2_ron_max_kohm = $&s2_ron_max_kohm"
 end
+let load_ron_kohm = (v(xload.reset_load) - v(vout)) / 1e-6 / 1e3
+let load_ron_max_kohm = vecmax(load_ron_kohm)
+echo "load_ron_max_kohm = $&load_ron_max_kohm"
 .endc
 .end

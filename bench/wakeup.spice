@@ -14,6 +14,7 @@ CRADIG wake-up from power-down under light, frames from ready against a settled 
 vrstn rst_n 0 pwl(0 0 0.625u 0 0.6252u {vdig})
 vpdreq pd_req 0 pwl(0 {vdig} {release} {vdig} {release+0.2n} 0)
 vstart start 0 {vdig}
+vlownoise lownoise 0 0
 vvth vth_source 0 1.25
 vlight light 0 pwl(0 30 {release} 30 {release+10n} 1)
 

@@ -14,8 +14,23 @@ class BenchError(Exception):
 
 
 # FRAME
+STANDARD_GAINS = [0, 1, 0, 1]
+LOWNOISE_GAINS = [0, 0, 0, 1, 0, 1]
+
+
 def frame(data):
-    return frames.frame_figures(frames.find(data, waves.logic_level(data)), [0, 1, 0, 1])
+    """Figures of the standard frames, then of the low-noise frames that follow them in the same run."""
+    found = frames.find(data, waves.logic_level(data), vout_name=VOUT)
+    standard = [item for item in found if not item.lownoise]
+    lownoise = [item for item in found if item.lownoise]
+    if found != standard + lownoise:
+        raise BenchError("a standard frame follows the low-noise frames")
+    if len(lownoise) != len(LOWNOISE_GAINS):
+        raise BenchError(f"{len(lownoise)} low-noise frames where the bench runs {len(LOWNOISE_GAINS)}")
+    result = frames.frame_figures(standard, STANDARD_GAINS)
+    result.update(frames.lownoise_figures(standard, lownoise))
+    result["gain_errors"] += sum(item.gain != expected for item, expected in zip(lownoise, LOWNOISE_GAINS))
+    return result
 
 
 # FULL SCALE

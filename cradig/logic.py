@@ -13,9 +13,9 @@ SHOWN = 20                                       # report lines echoed from each
 TESTS = {
     # figure: (top, sources, activity line, least activity)
     "failures": ("cradig_seq_tb", [BENCH / "cradig_seq_tb.sv", BENCH / "cradig_channel_model.sv", RTL],
-                 r"cycles checked (\d+), frames judged (\d+)", (5000, 20)),
+                 r"cycles checked (\d+), frames judged (\d+), low-noise frames judged (\d+)", (15000, 60, 30)),
     "reset_unknowns": ("cradig_seq_reset_tb", [BENCH / "cradig_seq_reset_tb.sv", RTL],
-                       r"looks (\d+)", (1000,)),
+                       r"looks (\d+)", (2000,)),
 }
 
 

@@ -1,11 +1,13 @@
 """Model benches: block simulations for the model's parameters, then the model against transistor frames.
 
     python3 -m cradig.modelbench frames    bench model: prints agreement_pct_fs
-    python3 -m cradig.modelbench curve     bench modelcurve: prints the model's hg_inl_pct_fs and error_pct_fs
+    python3 -m cradig.modelbench curve     bench modelcurve: prints the model's hg_inl_pct_fs and error_pct_fs,
+                                           and the same of the low-noise mode
 
 Both run under signoff at one corner and write the parameters to model_parameters.json in $SIGNOFF_DIR.
 """
 
+import dataclasses
 import json
 import math
 import shutil
@@ -92,6 +94,7 @@ vvth vth 0 1.25
 
 * CONTROLS
 * az held high clears the gain latch, so the bank is off vg and vout at the operating point.
+* rld is raised for the last case alone.
 vaz az 0 {{vdig}}
 vrst rst 0 0
 vrld rld 0 0
@@ -142,6 +145,16 @@ let b = imag(i(vvg))
 let c = real(i(vvout))
 let d = imag(i(vvout))
 echo "drive_vout_hold $&a $&b $&c $&d" >> loads.txt
+op
+let level = v(vccd)
+alter vsmp dc = 0
+alter vrld dc = $&level
+ac lin 1 {frequency} {frequency}
+let a = real(i(vvg))
+let b = imag(i(vvg))
+let c = real(i(vvout))
+let d = imag(i(vvout))
+echo "drive_vout_rld $&a $&b $&c $&d" >> loads.txt
 rusage time
 .endc
 .end
@@ -387,13 +400,14 @@ def loads(path, temp, frequency=AC_FREQUENCY):
     The currents flow into the positive terminals of the sources that hold vg and vout.
     """
     found = {name: values for name, values in numbers(path, 4)}
-    for name in ("dc", "drive_vg", "drive_vout", "drive_vout_hold"):
+    for name in ("dc", "drive_vg", "drive_vout", "drive_vout_hold", "drive_vout_rld"):
         if name not in found:
             raise ModelBenchError(f"{path} holds no {name} case")
     omega = 2 * math.pi * frequency
     unit = found["drive_vout"][1] / omega                     # vout drives vg's source through C_f
     load = -found["drive_vout"][3] / omega - unit
     load_hold = -found["drive_vout_hold"][3] / omega - unit
+    load_rld = -found["drive_vout_rld"][3] / omega - unit
     input_capacitance = -found["drive_vg"][1] / omega - unit
     gm = -found["drive_vg"][2]
     result = {
@@ -401,6 +415,7 @@ def loads(path, temp, frequency=AC_FREQUENCY):
         "input": input_capacitance,
         "load": load,
         "load_hold": load_hold,
+        "load_rld": load_rld,
         "gm": gm,
         "vg_leak": -found["dc"][0] - transfer.dark_current(temp),
     }
@@ -409,6 +424,8 @@ def loads(path, temp, frequency=AC_FREQUENCY):
             raise ModelBenchError(f"{path}: {name} comes out at {result[name]:.4g}, not positive")
     if load_hold <= load:
         raise ModelBenchError(f"{path}: the hold adds no load to vout")
+    if load_rld <= load:
+        raise ModelBenchError(f"{path}: the reset-only load adds no load to vout")
     return result
 
 
@@ -515,12 +532,15 @@ def parameter_figures(parameters):
         "input_ff": parameters.input * 1e15,
         "load_ff": parameters.load * 1e15,
         "load_hold_ff": parameters.load_hold * 1e15,
+        "load_rld_ff": parameters.load_rld * 1e15,
         "gm_us": parameters.gm * 1e6,
         "a0_min_db": float(min(gain_db[np.array(parameters.gain_vout) <= 1.35])),
         "a0_vref_db": float(np.interp(parameters.vref, parameters.gain_vout, gain_db)),
         "tau_hg_ns": model.lag(parameters, 0, hold=False) * 1e9,
         "tau_hg_hold_ns": model.lag(parameters, 0, hold=True) * 1e9,
         "tau_lg_hold_ns": model.lag(parameters, 1, hold=True) * 1e9,
+        "tau_hg_rld_hold_ns": model.lag(parameters, 0, hold=True, reset_load=True) * 1e9,
+        "tau_lg_rld_hold_ns": model.lag(parameters, 1, hold=True, reset_load=True) * 1e9,
         "offset_mv": parameters.offset * 1e3,
         "delay_ns": parameters.delay * 1e9,
         "vg_leak_pa": parameters.vg_leak * 1e12,
@@ -639,14 +659,81 @@ def curve_figures(parameters, dark):
             "worst_point_na": result["worst_point_na"]}, found
 
 
+# LOW-NOISE CURVE
+def lownoise_points(names, currents, found, dark):
+    """Low-noise frames as transfer points, each col being col_s - col_r / N_g.
+
+    With the dark frame of its gain taken away and times N_g, such a col is N_g dVs - dVr, so the
+    transfer bench's reconstruction gives Q = Cu G_g (N_g dVs - dVr) and its INL and error apply as
+    they are. The charge is the photocharge between the two samples.
+    """
+    return [transfer.Point(name, current, max(current - dark, 0.0) * model.DOUBLE_SAMPLE,
+                           float(col - col_reset / transfer.GAIN[int(gain)]), int(gain))
+            for name, current, col, col_reset, gain in zip(names, currents, found.col, found.col_reset, found.gain)]
+
+
+def lownoise_frame(parameters, name, current, vth, dark):
+    """One low-noise frame as a transfer point; a current below the dark current is a dark frame."""
+    found = model.lownoise_frames(parameters, [max(current, dark)], vth)
+    return lownoise_points([name], [current], found, dark)[0]
+
+
+def lownoise_curve_points(parameters, dark, currents=CURVE_CURRENTS):
+    """The model's low-noise transfer over currents, with dark and flat-field frames of the mode."""
+    names = [f"c{index:03d}" for index in range(len(currents))]
+    points = lownoise_points(names, currents, model.lownoise_frames(parameters, currents, transfer.VTH), dark)
+    dark_frames = {0: lownoise_frame(parameters, "dark_hg", dark, transfer.VTH, dark),
+                   1: lownoise_frame(parameters, "dark_lg", dark, transfer.VTH_LOW, dark)}
+    flat = {gain: lownoise_frame(parameters, f"flat{gain}", transfer.CURRENTS[index], transfer.VTH, dark)
+            for gain, index in transfer.FLAT_FIELD.items()}
+    return points, dark_frames, flat
+
+
+def lownoise_reading(parameters, current, dark, kick=True):
+    """Charge read from one low-noise frame with the nominal unit and no flat-field."""
+    dark_frames = {gain: model.lownoise_frames(parameters, [dark], vth) for gain, vth in ((0, transfer.VTH), (1, transfer.VTH_LOW))}
+    found = model.lownoise_frames(parameters, [current], transfer.VTH, kick)
+    return float(model.double_sample_charge(found, dark_frames, frames.UNIT_CAPACITOR)[0]), int(found.gain[0])
+
+
+def lownoise_gain_errors(parameters, dark):
+    """Gain errors that flat-field removes, in % of the reading at each gain's flat-field current.
+
+    The kick is the reading with the hold joining at the reset sample's level against the same at
+    vout's own level. The lag is the reading against one with gm large enough for no lag.
+    """
+    fast = dataclasses.replace(parameters, gm=1e3)
+    result = {}
+    for gain, name in ((0, "hg"), (1, "lg")):
+        current = transfer.CURRENTS[transfer.FLAT_FIELD[gain]]
+        read, found_gain = lownoise_reading(parameters, current, dark)
+        if found_gain != gain:
+            raise ModelBenchError(f"the low-noise flat-field frame of gain {gain} was read in the other gain")
+        if gain == 0:
+            unkicked, _ = lownoise_reading(parameters, current, dark, kick=False)
+            result["lownoise_kick_pct"] = (read / unkicked - 1) * 100
+        without_lag, _ = lownoise_reading(fast, current, dark)
+        result[f"lownoise_{name}_lag_pct"] = (read / without_lag - 1) * 100
+    return result
+
+
+def lownoise_curve_figures(parameters, dark):
+    points, dark_frames, flat = lownoise_curve_points(parameters, dark)
+    result, found = transfer.figures(points + list(flat.values()), dark_frames, flat)
+    return {"lownoise_hg_inl_pct_fs": result["inl_hg_pct_fs"], "lownoise_error_pct_fs": result["error_pct_fs"],
+            "lownoise_worst_point_na": result["worst_point_na"], **lownoise_gain_errors(parameters, dark)}, found
+
+
 def curve_main():
     setting = runner.settings()
     parameters = block_parameters(setting)
     for key, value in parameter_figures(parameters).items():
         print(f"{key} = {value:.6g}")
     print(f"block_cpu_s = {block_seconds(setting['folder'] / 'blocks'):.4g}")
-    result, _ = curve_figures(parameters, transfer.dark_current(setting["temp"]))
-    for key, value in result.items():
+    dark = transfer.dark_current(setting["temp"])
+    result, _ = curve_figures(parameters, dark)
+    lownoise, _ = lownoise_curve_figures(parameters, dark)
+    for key, value in {**result, **lownoise}.items():
         print(f"{key} = {value:.6g}")
     return 0
 

@@ -212,9 +212,10 @@ Review of the low-noise mode, the drawn channel and the CPU budget
 ------------------------------------------------------------------
 
 The plans for a low-noise mode, for drawing the rest of the channel and for the CPU budget
-were read against the landed netlists, benches and run records. R24 is closed by the benches
-of this landing. R21 and R22 belong to the low-noise mode, and R23 and R25 to drawing the S/H
-and the channel, none of which is built yet, so those four are listed in signoff/pending.
+were read against the landed netlists, benches and run records. R24 was closed by the cuts of
+the CPU budget, and R21 and R22 by the low-noise mode and its frame bench. R23 and R25 belong
+to drawing the S/H and the channel, which is not built yet, so they are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -233,17 +234,19 @@ and the channel, none of which is built yet, so those four are listed in signoff
        last frame.
      - smp rises at cycle 12, while rst is still high and the loop has unity feedback. The
        low-noise frame is 217 cycles.
-     - Not built yet. The low-noise frame bench is to run frames back to back from
-       power-down and compare a dark frame after a frame near high-gain full scale with a
-       dark frame after a dark frame, within 0.1 mV at vout.
+     - Row lownoise_memory of the frame bench at every corner. After its standard frames the
+       bench runs six low-noise frames back to back, and compares the dark frame after a
+       1.1 nA frame near high-gain full scale with the dark frame after it, signal minus reset
+       sample at vout, within 0.1 mV.
    * - R22
      - serious
      - A low-noise row holding the charge read with the nominal unit at every corner can
        only fail, because the unit moves about 11 % with the capacitor corner.
      - The absolute charge is held at tt alone. At every corner each low-noise frame is held
        to a standard-mode frame of the same current, scaled by 47.5/50, within 2 %.
-     - Not built yet. Rows lownoise_charge (tt) and lownoise_vs_standard (every corner) of the
-       low-noise frame bench.
+     - Rows lownoise_charge (tt) and lownoise_vs_standard (every corner) of the frame bench,
+       which runs the low-noise frames after the standard frames of the same currents in one
+       run.
    * - R23
      - serious
      - Both circuit faults patch the S/H's schematic. Once the S/H is drawn, every bench

@@ -18,8 +18,8 @@ set_load 0.02 [all_outputs]
 
 # PORTS
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 50.0 [get_ports start]
-set_input_delay {*}$outside -min 0.0 [get_ports start]
+set_input_delay {*}$outside -max 50.0 [get_ports {start lownoise}]
+set_input_delay {*}$outside -min 0.0 [get_ports {start lownoise}]
 
 # latched_gain moves after the falling-edge strobe and is taken on the next rising edge.
 set_input_delay {*}$outside -clock_fall -max 20.0 [get_ports latched_gain]

@@ -61,3 +61,32 @@ def frame_run(frames, gap_after=None, stop=None):
         build.step("col", start + 52.05e-6, col)
         build.step("rst", start + 52.25e-6, VDIG)
     return build
+
+
+def mixed_run(standard, lownoise, vout_name="xdut.xchannel.vout"):
+    """Standard frames as frame_run takes them, then low-noise frames back to back.
+
+    Each low-noise frame is (cycle-0 time, light in nA, reset col, signal col, gain bit, reset vout,
+    signal vout). rst falls at cycle 16, the reset sample at cycle 26 and the signal at cycle 216.
+    """
+    last = lownoise[-1][0]
+    build = frame_run(standard, stop=last + 57e-6)
+    build.level(vout_name, 0.75)
+    build.level("rvalid")
+    for start, light, reset_col, signal_col, gain, reset_vout, signal_vout in lownoise:
+        build.step("light", start + 0.1e-6, light)
+        build.step("smp", start + 3e-6, VDIG)
+        build.step(vout_name, start + 3.5e-6, reset_vout)
+        build.step("rst", start + 4e-6, 0.0)
+        build.step("smp", start + 6.5e-6, 0.0)
+        build.step("col", start + 6.55e-6, reset_col)
+        build.step("rvalid", start + 6.5e-6, VDIG)
+        build.step(vout_name, start + 7e-6, signal_vout)
+        build.step("smp", start + 52e-6, VDIG)
+        build.step("rvalid", start + 52e-6, 0.0)
+        build.step("smp", start + 54e-6, 0.0)
+        build.step("gain", start + 54e-6, VDIG * gain)
+        build.step("col", start + 54.05e-6, signal_col)
+        build.step("rst", start + 54.25e-6, VDIG)
+        build.step(vout_name, start + 54.25e-6, 0.75)
+    return build

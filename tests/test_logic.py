@@ -15,13 +15,23 @@ def case(name):
 def test_failures_read_from_a_failing_run():
     log = case("logic_fail.log")
     logic.finished(log)
-    assert logic.activity(log, logic.TESTS["failures"][2], logic.TESTS["failures"][3]) == [6386, 23]
-    assert logic.count(log, "failures") == 26
+    assert logic.activity(log, logic.TESTS["failures"][2], logic.TESTS["failures"][3]) == [18263, 70, 36]
+    assert logic.count(log, "failures") == 72
 
 
 def test_a_bench_that_did_too_little_fails():
+    pattern, least = logic.TESTS["failures"][2], logic.TESTS["failures"][3]
     with pytest.raises(logic.LogicError, match="too little"):
-        logic.activity(case("logic_idle.log"), logic.TESTS["failures"][2], logic.TESTS["failures"][3])
+        logic.activity(case("logic_idle.log"), pattern, least)
+    with pytest.raises(logic.LogicError, match="too little"):
+        logic.activity("cycles checked 18263, frames judged 70, low-noise frames judged 2, channel sequence errors 0",
+                       pattern, least)
+
+
+def test_a_bench_without_low_noise_frames_fails():
+    with pytest.raises(logic.LogicError, match="no activity"):
+        logic.activity("cycles checked 18263, frames judged 70, channel sequence errors 0",
+                       logic.TESTS["failures"][2], logic.TESTS["failures"][3])
 
 
 def test_a_missing_or_garbled_verdict_fails():
@@ -42,9 +52,11 @@ def test_a_run_cut_short_fails():
 
 def test_reset_test_needs_its_looks():
     pattern, least = logic.TESTS["reset_unknowns"][2], logic.TESTS["reset_unknowns"][3]
-    assert logic.activity("looks 1454, wake-up count 48 cycles", pattern, least) == [1454]
+    assert logic.activity("looks 2350, wake-up count 48 cycles", pattern, least) == [2350]
     with pytest.raises(logic.LogicError):
         logic.activity("looks 3, wake-up count 48 cycles", pattern, least)
+    with pytest.raises(logic.LogicError, match="too little"):
+        logic.activity("looks 1454, wake-up count 48 cycles", pattern, least)
 
 
 # ROUTING

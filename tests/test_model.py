@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cradig import modelbench
+from cradig import modelbench, transfer
 from cradig.transfer import Point
 from model import cradig_model as model
 from synthetic import Builder
@@ -132,6 +132,104 @@ def test_noise_terms_in_electrons():
     assert model.reset_e_rms(0.6e-12, 2.7e-12, 25) == pytest.approx(0.6e-12 * math.sqrt(4.1164e-21 / 2.7e-12) / 1.602e-19, rel=1e-3)
 
 
+# LOW-NOISE MODE
+def lownoise_charge(parameters, currents):
+    """Charge read between the two samples with the nominal unit, each gain's own dark frame and no flat-field."""
+    dark = {0: model.lownoise_frames(parameters, [0.0], VTH), 1: model.lownoise_frames(parameters, [0.0], 0.6)}
+    found = model.lownoise_frames(parameters, currents, VTH)
+    return model.double_sample_charge(found, dark, 125e-15), found
+
+
+def test_lownoise_lag_cancels_in_one_gain(parameters):
+    # At 300 uS the standard mode reads low by its lag, 66.7 ns with the hold. With the reset-only
+    # load the lag is 232 ns, short enough to settle in the 2.5 us before the reset sample and in
+    # the 2 us after the hold joins again.
+    lagging = dataclasses.replace(model.ideal(parameters), gm=300e-6)
+    currents = np.array([0.3e-9, 1.0e-9])
+    read, found = lownoise_charge(lagging, currents)
+    assert list(found.gain) == [0, 0]
+    np.testing.assert_allclose(read, currents * 47.5e-6, rtol=1e-4)
+
+    tau = model.lag(lagging, 0, hold=True)
+    assert tau == pytest.approx(3.225e-12 * 0.775e-12 / (300e-6 * 0.125e-12), rel=1e-12)
+    standard = (model.frames(lagging, currents, VTH).col - 0.75) * 125e-15
+    np.testing.assert_allclose(standard / (currents * 50e-6), 1 - tau / 50e-6, rtol=2e-5)
+
+
+def test_lownoise_keeps_the_lag_across_the_gain_switch(parameters):
+    # At 90 uS the reset sample lags by 773 ns x (1 - exp(-2.5/0.773)) = 743 ns at high gain
+    # and the signal sample by 195 ns at low gain, so the frame reads 1.15 % high.
+    lagging = dataclasses.replace(model.ideal(parameters), gm=90e-6)
+    high = model.lag(lagging, 0, hold=True, reset_load=True)
+    low = model.lag(lagging, 1, hold=True, reset_load=True)
+    assert high == pytest.approx(11.225e-12 * 0.775e-12 / (90e-6 * 0.125e-12), rel=1e-12)
+    assert low == pytest.approx(15.1e-12 * 4.65e-12 / (90e-6 * 4e-12), rel=1e-12)
+    read, found = lownoise_charge(lagging, [5e-9, 20e-9])
+    assert list(found.gain) == [1, 1]
+    expected = (high * (1 - math.exp(-2.5e-6 / high)) - low) / 47.5e-6
+    assert expected == pytest.approx(0.0115, rel=0.01)
+    np.testing.assert_allclose(read / (np.array([5e-9, 20e-9]) * 47.5e-6) - 1, expected, rtol=0.03)
+
+
+def test_lownoise_kick_reads_low(parameters):
+    # The hold joins at the reset level, 0.36 V below vout at 1 nA, and takes 1/11.2 of that step,
+    # of which exp(-2/0.773) is left at the signal sample: 0.64 % of the 0.38 V signal.
+    lagging = dataclasses.replace(model.ideal(parameters), gm=90e-6)
+    kicked = model.lownoise_frames(lagging, [1e-9], VTH)
+    joined = model.lownoise_frames(lagging, [1e-9], VTH, kick=False)
+    assert kicked.col_reset[0] == joined.col_reset[0]
+    signal = 1e-9 * 47.5e-6 / 125e-15
+    step = 1e-9 * (48e-6 - model.lag(lagging, 0, hold=False, reset_load=True)) / 125e-15 - (kicked.vout_reset[0] - 0.75)
+    tau = model.lag(lagging, 0, hold=True, reset_load=True)
+    expected = -1e-12 * step / (11.1e-12 + 125e-15 * 650e-15 / 775e-15) * math.exp(-2e-6 / tau)
+    assert expected / signal == pytest.approx(-0.0064, rel=0.02)
+    assert (kicked.col[0] - joined.col[0]) / signal == pytest.approx(expected / signal, rel=0.1)
+
+
+def test_lownoise_reset_sample_is_always_high_gain(parameters):
+    # vth below vref trips at the first strobe after the reset sample, 2.625 us. 30 nA ramps at
+    # 0.24 V/us and lags by about 0.75 us with the reset-only load, so it is still below vth at the
+    # reset sample and crosses near 2.8 us, to be decided at the strobe of 2.875 us.
+    ideal = dataclasses.replace(model.ideal(parameters), delay=10e-9)
+    below = model.lownoise_frames(ideal, [0.0], 0.6)
+    assert below.gain[0] == 1
+    assert below.switched[0] == pytest.approx(2.65e-6, abs=1e-12)
+    assert below.vout_reset[0] == pytest.approx(0.75, abs=1e-12)
+
+    lagging = dataclasses.replace(ideal, gm=90e-6)
+    bright = model.lownoise_frames(lagging, [30e-9], VTH)
+    assert bright.gain[0] == 1
+    assert 1.1 < bright.vout_reset[0] < VTH
+    assert bright.switched[0] == pytest.approx(2.9e-6, abs=1e-12)
+
+
+def test_lownoise_crossing_after_the_last_strobe_stays_at_high_gain(parameters):
+    ideal = model.ideal(parameters)
+    found = model.lownoise_frames(ideal, [trip_current(43.80e-6), trip_current(43.95e-6)], VTH)
+    assert list(found.gain) == [1, 0]
+    assert found.switched[0] == pytest.approx(43.875e-6 + 25e-9, abs=1e-12)
+
+
+def test_lownoise_flat_field_of_an_ideal_channel_is_the_unit(parameters):
+    # col_s - col_r / N_g over its dark frame, times N_g, is the charge over Cu in either gain.
+    points, dark, flat = modelbench.lownoise_curve_points(model.ideal(parameters), 0.0, currents=[0.5e-9, 20e-9])
+    assert [point.gain for point in points] == [0, 1]
+    for gain in (0, 1):
+        scale = flat[gain].charge / ((flat[gain].col - dark[gain].col) * (1, 32)[gain])
+        assert scale == pytest.approx(125e-15, rel=1e-6)
+    for point, read in transfer.reconstruct(points, dark, flat):
+        assert read == pytest.approx(point.charge, rel=1e-6)
+
+
+def test_lownoise_gain_errors_of_the_case(parameters):
+    # The kick of the test above and the 0.06 % that the reset sample leaves unsettled at high
+    # gain, and the lag kept across the switch at low gain.
+    found = modelbench.lownoise_gain_errors(parameters, 3.6e-12)
+    assert found["lownoise_kick_pct"] == pytest.approx(-0.67, abs=0.03)
+    assert found["lownoise_hg_lag_pct"] == pytest.approx(-0.67 - 0.06, abs=0.03)
+    assert found["lownoise_lg_lag_pct"] == pytest.approx(1.15, abs=0.03)
+
+
 # AGREEMENT
 def points(step_hg, step_lg, gain_hg=0):
     dark = {0: Point("dark_hg", 0, 0, 0.33, 0), 1: Point("dark_lg", 0, 0, 0.32, 1)}
@@ -205,8 +303,17 @@ def test_garbled_parameter_file_fails(tmp_path, text):
         modelbench.read_parameters(path)
 
 
+def test_missing_reset_only_load_fails(tmp_path):
+    found = json.loads(CASE.read_text())
+    del found["load_rld"]
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(found))
+    with pytest.raises(modelbench.ModelBenchError, match="without load_rld"):
+        modelbench.read_parameters(path)
+
+
 @pytest.mark.parametrize("key, value", [("unit", "125f"), ("gm", float("nan")), ("load", -1e-12), ("sh_col", [0.3]),
-                                        ("gain_vout", [1.0, 0.7, 1.4])])
+                                        ("gain_vout", [1.0, 0.7, 1.4]), ("load_rld", 0.0)])
 def test_bad_parameter_value_fails(tmp_path, key, value):
     found = json.loads(CASE.read_text())
     found[key] = value
@@ -218,19 +325,22 @@ def test_bad_parameter_value_fails(tmp_path, key, value):
 
 # BLOCK MEASUREMENTS
 def test_loads_from_the_source_currents(tmp_path):
-    # At 100 kHz, 1 fF is 6.2832e-10 S. vout drives 125 fF to vg and 2.1 pF to ground; vg drives
-    # 650 fF to ground and the OTA's 90 uS into vout's source.
+    # At 100 kHz, 1 fF is 6.2832e-10 S. vout drives 125 fF to vg and 2.1 pF to ground (3.1 pF with
+    # the hold, 10.1 pF with the reset-only load); vg drives 650 fF to ground and the OTA's 90 uS
+    # into vout's source.
     w = 2 * math.pi * 1e5
     path = tmp_path / "loads.txt"
     path.write_text(f"dc -1.52e-12 0 0 0\n"
                     f"drive_vg 0 {-w * 775e-15} {-90e-6} {w * 125e-15}\n"
                     f"drive_vout 0 {w * 125e-15} 2e-8 {-w * 2225e-15}\n"
-                    f"drive_vout_hold 0 {w * 125e-15} 2e-8 {-w * 3225e-15}\n")
+                    f"drive_vout_hold 0 {w * 125e-15} 2e-8 {-w * 3225e-15}\n"
+                    f"drive_vout_rld 0 {w * 125e-15} 2e-8 {-w * 10225e-15}\n")
     found = modelbench.loads(path, 25)
     assert found["ac_unit"] == pytest.approx(125e-15)
     assert found["input"] == pytest.approx(650e-15)
     assert found["load"] == pytest.approx(2.1e-12)
     assert found["load_hold"] == pytest.approx(3.1e-12)
+    assert found["load_rld"] == pytest.approx(10.1e-12)
     assert found["gm"] == pytest.approx(90e-6)
     assert found["vg_leak"] == pytest.approx(1.5e-12)
 
@@ -239,6 +349,15 @@ def test_loads_missing_a_case_fail(tmp_path):
     path = tmp_path / "loads.txt"
     path.write_text("dc -1.52e-12 0 0 0\ndrive_vg 0 -4e-7 -9e-5 7e-8\n")
     with pytest.raises(modelbench.ModelBenchError, match="drive_vout"):
+        modelbench.loads(path, 25)
+    w = 2 * math.pi * 1e5
+    cases = (f"dc -1.52e-12 0 0 0\ndrive_vg 0 {-w * 775e-15} -9e-5 {w * 125e-15}\n"
+             f"drive_vout 0 {w * 125e-15} 2e-8 {-w * 2225e-15}\ndrive_vout_hold 0 {w * 125e-15} 2e-8 {-w * 3225e-15}\n")
+    path.write_text(cases)
+    with pytest.raises(modelbench.ModelBenchError, match="drive_vout_rld"):
+        modelbench.loads(path, 25)
+    path.write_text(cases + f"drive_vout_rld 0 {w * 125e-15} 2e-8 {-w * 2225e-15}\n")
+    with pytest.raises(modelbench.ModelBenchError, match="reset-only load"):
         modelbench.loads(path, 25)
     with pytest.raises(modelbench.ModelBenchError, match="no result file"):
         modelbench.loads(tmp_path / "none.txt", 25)

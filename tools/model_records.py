@@ -3,6 +3,8 @@
 
     python3 tools/model_records.py {curve,ratio,inl} RUNS
 
+curve writes the transfer of both modes, the standard and the low-noise one.
+
 RUNS holds one `signoff sim signoff/cradig.toml modelcurve --corner C --out RUNS/C` run a corner.
 The record goes to doc/ even when a check fails, and the command then exits 1.
 """
@@ -84,7 +86,7 @@ def curve(runs):
             failures.append(f"{corner}: high-gain INL {result['hg_inl_pct_fs']:.4f} % of HG FS, over 0.3")
         if result["error_pct_fs"] > 1.0:
             failures.append(f"{corner}: transfer error {result['error_pct_fs']:.4f} % of FS, over 1")
-        plot_errors(corner, found, DOC / f"model_transfer_{corner}.png")
+        plot_errors(found, f"Model transfer error at {corner}", DOC / f"model_transfer_{corner}.png")
 
     text = ["# Model transfer curve\n",
             "The model's transfer over 200 currents of total input from 20 pA to 30 nA, reconstructed as the transfer "
@@ -102,10 +104,56 @@ def curve(runs):
             "## Transfer error against current\n"]
     text += [f"![Model transfer error at {corner}](model_transfer_{corner}.png)\n" for corner in parameters]
     (DOC / "model_transfer.md").write_text("\n".join(text))
+    return failures + lownoise_curve(runs, parameters)
+
+
+def lownoise_curve(runs, parameters):
+    failures, rows = [], []
+    for corner, corner_parameters in parameters.items():
+        dark = transfer.dark_current(corner_parameters.temp)
+        result, found = modelbench.lownoise_curve_figures(corner_parameters, dark)
+        rows.append(f"| {corner} | {result['lownoise_hg_inl_pct_fs']:.4f} | {result['lownoise_error_pct_fs']:.4f} "
+                    f"| {result['lownoise_worst_point_na']:.4g} | {corner_parameters.load_rld * 1e12:.3f} "
+                    f"| {model.lag(corner_parameters, 0, hold=True, reset_load=True) * 1e9:.0f} "
+                    f"| {result['lownoise_kick_pct']:+.3f} | {result['lownoise_hg_lag_pct']:+.3f} | {result['lownoise_lg_lag_pct']:+.3f} |")
+        if result["lownoise_hg_inl_pct_fs"] > 0.3:
+            failures.append(f"{corner}: low-noise high-gain INL {result['lownoise_hg_inl_pct_fs']:.4f} % of HG FS, over 0.3")
+        if result["lownoise_error_pct_fs"] > 1.0:
+            failures.append(f"{corner}: low-noise transfer error {result['lownoise_error_pct_fs']:.4f} % of FS, over 1")
+        plot_errors(found, f"Model low-noise transfer error at {corner}", DOC / f"model_lownoise_{corner}.png")
+
+    text = ["# Model transfer curve, low-noise mode\n",
+            "In low-noise mode the channel puts a reset sample (2.5 us after rst falls, always at high gain) and a "
+            "signal sample (50 us) on col, and the column reads the charge between them as Q = Cu G_g (N_g dVs - dVr). "
+            "dVs and dVr are each sample's change from the low-noise dark frame of the gain in use, N_g is 1 or 32 by "
+            "the gain bit and G_g is that gain's flat-field gain. The model carries the reset-only load on vout through "
+            "the whole frame, the comparator's window from 2.5 to 44 us and the hold that joins vout again at 48 us "
+            "still at the reset sample's level.\n",
+            "The curve covers the same 200 currents of total input as the standard mode's, with dark and flat-field "
+            "frames of the mode at the transfer bench's currents. Each point's charge is its photocharge over the "
+            "47.5 us between the samples, and the INL and error are taken as in the standard mode.\n",
+            source_line(runs, "model-curve"),
+            "## Results\n",
+            "| Corner | HG INL (% of HG FS) | Transfer error (% of FS) | Worst point (nA) | C_L with the reset-only load (pF) "
+            "| Lag at the reset sample (ns) | Kick at 48 us (%) | HG gain error (%) | LG gain error (%) |",
+            "|---|---|---|---|---|---|---|---|---|",
+            *rows, "",
+            "The last three columns are gain errors that flat-field removes, before flat-field and at each gain's "
+            "flat-field current. The kick compares the reading with the hold joining at the reset sample's level "
+            "against one where it joins at vout's own level. The gain errors compare the reading against one with no "
+            "ramp lag (gm raised to 1000 S). The lag cancels between two samples read in the same gain, so the high-gain "
+            "error is the kick and the part of the reset step left unsettled at the reset sample. A gain-switched frame "
+            "reads its reset sample at high gain and its signal at low gain, so it keeps the difference of the two lags.\n",
+            "The mode has no locked row on its transfer. The model is held here to the standard mode's limits of 0.3 % "
+            "of HG FS for the INL and 1 % of FS for the transfer error.\n",
+            verdict(failures), "",
+            "## Transfer error against current\n"]
+    text += [f"![Model low-noise transfer error at {corner}](model_lownoise_{corner}.png)\n" for corner in parameters]
+    (DOC / "model_lownoise.md").write_text("\n".join(text))
     return failures
 
 
-def plot_errors(corner, found, target):
+def plot_errors(found, title, target):
     currents = np.array([point.current for point, _ in found]) * 1e9
     errors = np.array([error for _, error in found])
     gains = np.array([point.gain for point, _ in found])
@@ -116,7 +164,7 @@ def plot_errors(corner, found, target):
         axis.semilogx(currents[chosen], errors[chosen], ".", markersize=2.5, label=label)
     axis.set_xlabel("total input current (nA)", fontsize=7)
     axis.set_ylabel("error (% of FS)", fontsize=7)
-    axis.set_title(f"Model transfer error at {corner}", fontsize=8)
+    axis.set_title(title, fontsize=8)
     axis.tick_params(labelsize=6)
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3)

@@ -1,4 +1,4 @@
-// Behavioural channel that answers the sequencer: integrator ramp, strobed comparator and gain latch.
+// Behavioural channel that answers the sequencer: integrator ramp, strobed comparator, gain latch and S/H.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +13,7 @@ module cradig_channel_model #(
   input  logic rst,
   input  logic az,
   input  logic win,
+  input  logic smp,
   input  logic pd,
   output logic latched_gain
 );
@@ -21,6 +22,7 @@ module cradig_channel_model #(
   real charge = 0.0;                    // on the feedback capacitance, C
   real updated = 0.0;                   // ns
   real rst_rose = 0.0;                  // ns
+  real sample = 0.0;                    // vout held when smp last fell, V
   bit  held = 1'b1;
   int  errors = 0;                      // sequence errors seen from the channel
 
@@ -68,15 +70,22 @@ module cradig_channel_model #(
     if (az === 1'b1 || pd === 1'b1) latched_gain = 1'b0;
 
   // COMPARATOR
-  // Decides on the falling edge of clk, only while win is high.
+  // Decides on the falling edge of clk, only while win is high. A strobe while smp tracks would
+  // switch the gain under a sample, or read a reset sample at low gain.
   always @(negedge clk)
     if (win === 1'b1) begin
       advance();
-      if (rst === 1'b1 || az === 1'b1 || pd === 1'b1) begin
+      if (rst === 1'b1 || az === 1'b1 || pd === 1'b1 || smp === 1'b1) begin
         errors++;
-        $display("%t channel: strobe with rst, az or pd high", $realtime);
+        $display("%t channel: strobe with rst, az, smp or pd high", $realtime);
       end
       if (vout() >= VTH && latched_gain !== 1'b1) latched_gain = 1'b1;
     end
+
+  // SAMPLE AND HOLD
+  always @(negedge smp) begin
+    advance();
+    sample = vout();
+  end
 
 endmodule

@@ -13,8 +13,9 @@ module cradig_seq_reset_tb;
   logic rst_n;
   logic pd_req = 1'bx;
   logic start = 1'bx;
+  logic lownoise = 1'bx;
   logic latched_gain = 1'bx;
-  logic pd, rst, rld, az, win, smp, gain, valid, ready;
+  logic pd, rst, rld, az, win, smp, gain, valid, rvalid, ready;
 
   int unknowns = 0;
   int looks = 0;
@@ -22,8 +23,8 @@ module cradig_seq_reset_tb;
 
   // DUT
   cradig_seq dut (
-    .clk, .rst_n, .pd_req, .start, .latched_gain,
-    .pd, .rst, .rld, .az, .win, .smp, .gain, .valid, .ready
+    .clk, .rst_n, .pd_req, .start, .lownoise, .latched_gain,
+    .pd, .rst, .rld, .az, .win, .smp, .gain, .valid, .rvalid, .ready
   );
 
   initial wake_cycles = dut.WAKE_CYCLES;
@@ -45,14 +46,14 @@ module cradig_seq_reset_tb;
 
   // LOOKS
   task automatic look(input string where);
-    logic [8:0] got;
-    got = {pd, rst, rld, az, win, smp, gain, valid, ready};
+    logic [9:0] got;
+    got = {pd, rst, rld, az, win, smp, gain, valid, rvalid, ready};
     looks++;
-    for (int bit_index = 0; bit_index < 9; bit_index++)
+    for (int bit_index = 0; bit_index < 10; bit_index++)
       if ($isunknown(got[bit_index])) begin
         unknowns++;
         if (unknowns <= SHOWN)
-          $display("%t UNKNOWN %s: outputs {pd rst rld az win smp gain valid ready} = %b", $realtime, where, got);
+          $display("%t UNKNOWN %s: outputs {pd rst rld az win smp gain valid rvalid ready} = %b", $realtime, where, got);
       end
   endtask
 
@@ -91,16 +92,33 @@ module cradig_seq_reset_tb;
     cycles(6);
     start = 1'b0;
     cycles(wake_cycles);
+    lownoise = 1'b0;
     start = 1'b1;
     cycles(1);
     start = 1'b0;
+    lownoise = 1'bx;
     cycles(220);
 
+    // LOW-NOISE FRAMES
+    // lownoise is known only on the edge that starts each frame.
+    lownoise = 1'b1;
+    start = 1'b1;
+    cycles(1);
+    lownoise = 1'bx;
+    cycles(216);
+    lownoise = 1'b1;
+    cycles(1);
+    start = 1'b0;
+    lownoise = 1'bx;
+    cycles(230);
+
     // MID-FRAME
-    // start and pd_req unknown while rst_n is low; start stays unknown through the synchronisers.
+    // start, lownoise and pd_req unknown while rst_n is low; start stays unknown through the synchronisers.
+    lownoise = 1'b1;
     start = 1'b1;
     cycles(1);
     start = 1'b0;
+    lownoise = 1'bx;
     cycles(100);
     #60 rst_n = 1'b0;
     pd_req = 1'bx;

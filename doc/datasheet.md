@@ -27,12 +27,14 @@ CRADIG is one channel of a dual-gain photocurrent integrator in SKY130 at 1.8 V.
 | rst_n | in | digital | Asynchronous reset of the sequencer |
 | pd_req | in | digital | Power-down request, active high |
 | start | in | digital | Frame request, sampled on clk |
+| lownoise | in | digital | Mode of the requested frame (1 = low noise), registered with start |
 | ready | out | digital | Bias settled, a frame may start |
-| valid | out | digital | A new sample and gain bit are held |
+| valid | out | digital | A new sample and gain bit are held (the signal sample in low-noise mode) |
+| rvalid | out | digital | The reset sample of a low-noise frame is held |
 | vdda, vssa | supply | analog | 1.7 to 1.9 V |
 | vccd, vssd | supply | digital | 1.7 to 1.9 V, the sequencer |
 
-The analog top cell `cradig` (netlist/cradig.spice) takes the sequencer's outputs pd, rst, rld, az, win, smp and returns latched_gain, which the sequencer registers as gain when smp falls. rld holds the 8 pF reset-only load on vout until one cycle after rst falls.
+The analog top cell `cradig` (netlist/cradig.spice) takes the sequencer's outputs pd, rst, rld, az, win, smp and returns latched_gain, which the sequencer registers as gain when smp falls. rld holds the 8 pF reset-only load on vout until one cycle after rst falls, and through the whole frame in low-noise mode. The mode is timing alone, so lownoise and rvalid are ports of the sequencer and the analog cells have no port for it.
 
 ## Frame timing
 
@@ -46,7 +48,32 @@ One clk cycle is 250 ns and a frame is 209 cycles. The sequencer changes its out
 | 200 to 207 | 0 | 0 | 0 | 0 | 1 |
 | 208 | 0 | 0 | 0 | 0 | 0 |
 
-Between frames, through the 48-cycle wake-up count and while ready, rst and rld stay high, so vout stays at vref and the held sample sees no leakage from a rising output. In power-down rst, az, win and smp are low, the bias gates sit at their rails and S1 to S4 hold vg and vout at vref.
+This is the standard mode, in which every row of the specification is judged. Between frames, through the 48-cycle wake-up count and while ready, rst and rld stay high, so vout stays at vref and the held sample sees no leakage from a rising output. In power-down rst, az, win and smp are low, the bias gates sit at their rails and S1 to S4 hold vg and vout at vref.
+
+## Low-noise mode
+
+In low-noise mode every frame puts two samples on col: the reset level, 2.5 us after rst falls, and the signal, 47.5 us later. The column converts both and subtracts them, so the reset switch's noise and injection, which are in both samples, cancel. The 8 pF reset-only load stays on vout through the frame and band-limits the integrator. Its switch is a transmission gate of lvt devices that passes the whole output range (row load_switch_ron). A frame is 217 cycles, and lownoise takes effect at the next frame start.
+
+| Cycles | rst | rld | az | win | smp | col holds |
+|---|---|---|---|---|---|---|
+| 0 to 11 | 1 | 1 | 1 in 2 to 5 | 0 | 0 | last frame's signal sample, valid high |
+| 12 to 15 | 1 | 1 | 0 | 0 | 1 | tracks vout |
+| 16 to 25 | 0 | 1 | 0 | 0 | 1 | tracks vout |
+| 26 to 191 | 0 | 1 | 0 | 1 | 0 | reset sample, rvalid high |
+| 192 to 207 | 0 | 1 | 0 | 0 | 0 | reset sample, rvalid high |
+| 208 to 215 | 0 | 1 | 0 | 0 | 1 | tracks vout |
+| 216 | 0 | 1 | 0 | 0 | 0 | signal sample, valid high |
+
+- smp rises for the reset sample while rst is still high, so the kick of the hold, which still carries the last frame's signal, settles with unity feedback before integration starts.
+- The comparator is strobed only from cycle 26, so the reset sample is always taken at high gain. The window closes 16 cycles before smp rises, so a gain switch settles with 10 pF on vout before the signal sample.
+- A column converts the reset sample while rvalid is high (45.5 us) and the signal sample after valid rises, before cycle 12 of the next frame (3.25 us when frames run back to back).
+- The charge read is Q = Cu G_g (N_g dVs - dVr), where dVs and dVr are the change of each sample from the low-noise dark frame of the same gain, N_g = 1 or 32 by the gain bit, and G_g is that gain's flat-field gain.
+- The ramp lag cancels between two samples read in the same gain. A gain-switched frame reads its reset sample at high gain and its signal at low gain, so it keeps about 1 % of its charge as a gain error, and the kick when smp rises at cycle 208 with the hold at the reset level is another. Flat-field removes both.
+- The gain bit sets on the charge since rst fell, as in the standard mode, while the charge read starts at the reset sample.
+
+![Low-noise frames at tt](lownoise_tt.png)
+
+The plot shows the last two low-noise frames of the frame bench at tt (schematic with the extracted core): 0.5 nA at high gain, then 20 nA with a gain switch. Each frame holds its reset sample on col while rvalid is high and its signal sample after. The figures of the mode are in the results below.
 
 ## Charge and gain
 
