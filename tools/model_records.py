@@ -10,6 +10,7 @@ The record goes to doc/ even when a check fails, and the command then exits 1.
 """
 
 import dataclasses
+import functools
 import math
 import subprocess
 import sys
@@ -41,8 +42,12 @@ def parameter_path(runs, corner):
     return Path(runs) / corner / "spec" / "modelcurve" / corner / modelbench.PARAMETER_FILE
 
 
+@functools.cache
 def revision():
-    """The commit that the run was made on, and whether the tree had changes."""
+    """The commit that the run was made on, and whether the tree had changes.
+
+    Taken once, before any record is written, so that a record's own files don't count as changes.
+    """
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
@@ -293,6 +298,7 @@ def main(argv):
     if len(argv) != 3 or argv[1] not in RECORDS:
         print(f"usage: {argv[0]} {{{','.join(RECORDS)}}} RUNS", file=sys.stderr)
         return 2
+    revision()
     try:
         failures = RECORDS[argv[1]](argv[2])
     except (modelbench.ModelBenchError, model.ModelError, transfer.TransferError) as error:
