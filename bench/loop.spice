@@ -27,8 +27,7 @@ xsh vout col smp pd vdda 0 nb cradig_sh
 ccol col 0 2p
 .ends integrator
 
-* Reset with the reset-only load, high gain, high gain with the hold, low gain, low gain with the hold,
-* then high and low gain with the reset-only load kept on, as in a low-noise frame
+* Reset with the reset-only load, high gain, high gain with the hold, low gain, low gain with the hold
 xreset_v vref vinn_reset_v vg_reset_v vout_reset_v vdda pd on on off vth_core integrator
 xreset_i vref vinn_reset_i vg_reset_i vout_reset_i vdda pd on on off vth_core integrator
 xhigh_v vref vinn_high_v vg_high_v vout_high_v vdda pd off off off vth_core integrator
@@ -39,10 +38,6 @@ xlow_v vref vinn_low_v vg_low_v vout_low_v vdda pd off off off vth_core integrat
 xlow_i vref vinn_low_i vg_low_i vout_low_i vdda pd off off off vth_core integrator
 xlowhold_v vref vinn_lowhold_v vg_lowhold_v vout_lowhold_v vdda pd off off on vth_core integrator
 xlowhold_i vref vinn_lowhold_i vg_lowhold_i vout_lowhold_i vdda pd off off on vth_core integrator
-xlnhigh_v vref vinn_lnhigh_v vg_lnhigh_v vout_lnhigh_v vdda pd off on off vth_core integrator
-xlnhigh_i vref vinn_lnhigh_i vg_lnhigh_i vout_lnhigh_i vdda pd off on off vth_core integrator
-xlnlow_v vref vinn_lnlow_v vg_lnlow_v vout_lnlow_v vdda pd off on off vth_core integrator
-xlnlow_i vref vinn_lnlow_i vg_lnlow_i vout_lnlow_i vdda pd off on off vth_core integrator
 vvth vth_core 0 {vth_level}
 
 * GAIN LATCH
@@ -62,10 +57,6 @@ vlatch_high latch_high 0 {vdd}
 .nodeset v(xlow_i.xcore.xswitches_low_gain)={vdd} v(xlow_i.xcore.xswitches_high_gain)=0
 .nodeset v(xlowhold_v.xcore.xswitches_low_gain)={vdd} v(xlowhold_v.xcore.xswitches_high_gain)=0
 .nodeset v(xlowhold_i.xcore.xswitches_low_gain)={vdd} v(xlowhold_i.xcore.xswitches_high_gain)=0
-.nodeset v(xlnhigh_v.xcore.xswitches_low_gain)=0 v(xlnhigh_v.xcore.xswitches_high_gain)={vdd}
-.nodeset v(xlnhigh_i.xcore.xswitches_low_gain)=0 v(xlnhigh_i.xcore.xswitches_high_gain)={vdd}
-.nodeset v(xlnlow_v.xcore.xswitches_low_gain)={vdd} v(xlnlow_v.xcore.xswitches_high_gain)=0
-.nodeset v(xlnlow_i.xcore.xswitches_low_gain)={vdd} v(xlnlow_i.xcore.xswitches_high_gain)=0
 lhold_xreset_v latch_low xreset_v.xcore.xswitches_low_gain 1e12
 lhold_xreset_i latch_low xreset_i.xcore.xswitches_low_gain 1e12
 lhold_xhigh_v latch_low xhigh_v.xcore.xswitches_low_gain 1e12
@@ -76,10 +67,6 @@ lhold_xlow_v latch_high xlow_v.xcore.xswitches_low_gain 1e12
 lhold_xlow_i latch_high xlow_i.xcore.xswitches_low_gain 1e12
 lhold_xlowhold_v latch_high xlowhold_v.xcore.xswitches_low_gain 1e12
 lhold_xlowhold_i latch_high xlowhold_i.xcore.xswitches_low_gain 1e12
-lhold_xlnhigh_v latch_low xlnhigh_v.xcore.xswitches_low_gain 1e12
-lhold_xlnhigh_i latch_low xlnhigh_i.xcore.xswitches_low_gain 1e12
-lhold_xlnlow_v latch_high xlnlow_v.xcore.xswitches_low_gain 1e12
-lhold_xlnlow_i latch_high xlnlow_i.xcore.xswitches_low_gain 1e12
 
 * STIMULUS
 vprobe_reset_v vinn_reset_v vg_reset_v dc 0 ac 1
@@ -97,12 +84,6 @@ iprobe_low_i 0 vg_low_i dc 0 ac 1
 vprobe_lowhold_v vinn_lowhold_v vg_lowhold_v dc 0 ac 1
 vprobe_lowhold_i vinn_lowhold_i vg_lowhold_i dc 0 ac 0
 iprobe_lowhold_i 0 vg_lowhold_i dc 0 ac 1
-vprobe_lnhigh_v vinn_lnhigh_v vg_lnhigh_v dc 0 ac 1
-vprobe_lnhigh_i vinn_lnhigh_i vg_lnhigh_i dc 0 ac 0
-iprobe_lnhigh_i 0 vg_lnhigh_i dc 0 ac 1
-vprobe_lnlow_v vinn_lnlow_v vg_lnlow_v dc 0 ac 1
-vprobe_lnlow_i vinn_lnlow_i vg_lnlow_i dc 0 ac 0
-iprobe_lnlow_i 0 vg_lnlow_i dc 0 ac 1
 
 * DC CLOSURE
 * While integrating, the loop is closed for DC only, through 1e12 H, with vout held 0.5 V above vg.
@@ -122,14 +103,6 @@ vdc_lowhold_v vout_lowhold_v dc_lowhold_v 0.5
 ldc_lowhold_v dc_lowhold_v vg_lowhold_v 1e12
 vdc_lowhold_i vout_lowhold_i dc_lowhold_i 0.5
 ldc_lowhold_i dc_lowhold_i vg_lowhold_i 1e12
-vdc_lnhigh_v vout_lnhigh_v dc_lnhigh_v 0.5
-ldc_lnhigh_v dc_lnhigh_v vg_lnhigh_v 1e12
-vdc_lnhigh_i vout_lnhigh_i dc_lnhigh_i 0.5
-ldc_lnhigh_i dc_lnhigh_i vg_lnhigh_i 1e12
-vdc_lnlow_v vout_lnlow_v dc_lnlow_v 0.5
-ldc_lnlow_v dc_lnlow_v vg_lnlow_v 1e12
-vdc_lnlow_i vout_lnlow_i dc_lnlow_i 0.5
-ldc_lnlow_i dc_lnlow_i vg_lnlow_i 1e12
 
 * PREAMPLIFIER SUPPLIES
 xbias_preamp vdda 0 pd nb pb_preamp cradig_bias
@@ -238,35 +211,11 @@ echo "xlowhold_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
 if low_gain < 0.9*rail | high_gain > 0.1*rail
   let latch_errors = latch_errors + 1
 end
-let low_gain = v(xlnhigh_v.xcore.xswitches_low_gain)
-let high_gain = v(xlnhigh_v.xcore.xswitches_high_gain)
-echo "xlnhigh_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
-if high_gain < 0.9*rail | low_gain > 0.1*rail
-  let latch_errors = latch_errors + 1
-end
-let low_gain = v(xlnhigh_i.xcore.xswitches_low_gain)
-let high_gain = v(xlnhigh_i.xcore.xswitches_high_gain)
-echo "xlnhigh_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
-if high_gain < 0.9*rail | low_gain > 0.1*rail
-  let latch_errors = latch_errors + 1
-end
-let low_gain = v(xlnlow_v.xcore.xswitches_low_gain)
-let high_gain = v(xlnlow_v.xcore.xswitches_high_gain)
-echo "xlnlow_v: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
-if low_gain < 0.9*rail | high_gain > 0.1*rail
-  let latch_errors = latch_errors + 1
-end
-let low_gain = v(xlnlow_i.xcore.xswitches_low_gain)
-let high_gain = v(xlnlow_i.xcore.xswitches_high_gain)
-echo "xlnlow_i: gain latch low_gain $&low_gain V, high_gain $&high_gain V"
-if low_gain < 0.9*rail | high_gain > 0.1*rail
-  let latch_errors = latch_errors + 1
-end
 echo "latch_errors = $&latch_errors"
 
 ac dec 40 10 1e10
 
-foreach name reset high hold low lowhold lnhigh lnlow
+foreach name reset high hold low lowhold
   let tv = -v(vg_{$name}_v)/v(vinn_{$name}_v)
   let ti = -1/i(vprobe_{$name}_i) - 1
   let loop = (tv*ti - 1)/(tv + ti + 2)

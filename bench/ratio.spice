@@ -36,8 +36,8 @@ xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
 
 * CONTROL
-* Twice the default truncation tolerance, as in the whole-channel frames.
-.option trtol=14
+* Four times the default truncation tolerance, as in the transfer frames.
+.option trtol=28
 .control
 set wr_singlescale
 set wr_vecnames

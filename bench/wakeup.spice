@@ -1,6 +1,7 @@
 CRADIG wake-up from power-down under light, frames from ready against a settled frame
 * 30 nA of light falls on the photodiode through power-down; vg must stay near vref.
-* From the power-down release the light is 1 nA and frames run back to back.
+* From the power-down release the light is 1 nA and two frames run back to back, the second
+* taken as settled (it read within 1 nV of a third frame on commit 0259b98).
 
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
@@ -30,6 +31,6 @@ set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(col) v(smp) v(rst) v(gain) v(light) v(iin) v(vref) v(pd_req)
-tran 50n 193u
+tran 50n 140u
 wrdata wakeup.txt v(col) v(smp) v(rst) v(gain) v(light) v(iin) v(vref) v(pd_req)
 .endc

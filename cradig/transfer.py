@@ -90,8 +90,8 @@ vvth vth_source 0 {vth}
 vlight light 0 {light_na}
 xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
-* Twice the default truncation tolerance: a fifth fewer iterations, held samples within 10 uV.
-.option trtol=14
+* Four times the default truncation tolerance: a sixth less CPU than twice, samples within 26 uV.
+.option trtol=28
 .control
 set wr_singlescale
 set wr_vecnames

@@ -112,3 +112,15 @@ Row frame_charge reads the charge of a high-gain and a gain-switched frame with 
 - **A follower closer to unity gain was tried first.** In a scratch DC sweep of the follower and its sink at tt, col follows the hold with a slope of 0.9848. The follower's own output conductance (1.36 uS) and the sink's (0.37 uS) against its gm of 114 uS set it, since the follower's drain sits at vdda while its source moves. L 1 at W 96 raised the slope to 0.9864, and with a sink of twice the length to 0.9876, for twice the gate area on the hold, which would move frame_charge by about 0.3 % of the 1.3 % needed. A drain that follows the source would need a second device in the isolated well. The follower stays as it is.
 - **The unit is sized for the chain.** Every MiM unit of the bank is now 7.64 um square (121.4 fF by the kit's model, 122.9 fF with the feedback unit's wiring), in place of 7.75 um (124.8 fF, 126.3 fF). The array keeps its pitch of 11.05 um, so the channels between units widen from 3.30 to 3.41 um and no wire moves. DRC and LVS are clean, and the extraction gives 1.37 fF from vg to vout (1.38 fF before). On the extracted core the core's ratio reads 32.028 at tt with no mismatch (`signoff sim signoff/core.toml coreratio --corner tt --samples 0`), and frame_charge 0.23 % at tt, frame_switch 0.24 % (`signoff sim signoff/cradig.toml frame --corner tt`). At slow the high-gain full scale falls from 72.0 to 70.0 fC against 50 fC, and to 53.0 fC (from 54.5) at the crossing of slow transistors, 1.7 V, -40 C and low passives (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`). The low-gain full scale stays at the largest charge tested, 2.64 pC. Phase margin is 72.5 deg at fast, as before.
 - The unit moves with the capacitor corner (about +11 % and -11 %), so frame_charge stays a tt row and frame_switch holds the corners.
+
+## Low-noise mode
+
+The mode's figures here are from `signoff sim signoff/cradig.toml BENCH --corner C` on the tree of commit f516d60 (extracted core, every other block as its schematic), unless another run is named. The CI run is in the README.
+
+- **The reset-only load's switch turned off up the ramp.** The single nfet_01v8_lvt (W 2, L 0.15) reads 1.73 kOhm at vref at slow but 5.7 MOhm at 1.35 V, and 142 kOhm at fast, in a scratch DC sweep. Held on through a low-noise frame, it would have let the 8 pF go partway up the ramp. The noise bench's low-noise decks, rerun with that switch at tt, gave a loop time constant of 153 ns in place of 693 ns and an estimate of 298 e-. The switch is now a transmission gate, the same NMOS beside a pfet_01v8_lvt W 8, L 0.35, which reads 2.94 kOhm worst over 0.75 to 1.35 V at slow (row load_switch_ron, at most 5 kOhm). In the same sweep a 4 um PMOS gave 5.0 kOhm, and both devices at twice the width 2.2 kOhm. The NMOS keeps its size, because the standard mode's reset noise depends on the resistance near vref (1.62 kOhm now against 1.73).
+- **A gain-switched frame reads 1.3 to 1.5 % above its standard frame.** Row lownoise_vs_standard reads 1.35, 1.49 and 1.26 % at tt, slow and fast for the 20 nA frame, against 2 %, and -0.24, -0.44 and -0.13 % for the 0.5 nA frame. The reset sample is read at high gain with about 0.77 us of lag at tt and the signal at low gain with about 0.2 us, so the difference of the two lags stays in the charge (+1.11 % at tt in the model, doc/model_lownoise.md). The high-gain frames lose the lag of the standard frame (+0.44 %) and take the kick when smp rises at cycle 208 with the hold at the reset level (-0.68 % at tt). Both are gain errors that flat-field removes, so the design is left as it is.
+- **The kick at cycle 208 is larger at slow than planned.** The model gives -0.86 % of the high-gain signal at slow, against the plan's 0.5 to 0.7 %, because the loop with 11.3 pF on vout is slower there (0.83 us). It is a gain error and needs no change.
+- **Memory of the last frame.** The dark frame after the 1.1 nA frame reads within 0.0023, 0.019 and 0.0018 mV at vout at tt, slow and fast of the dark frame after a dark frame (row lownoise_memory, 0.1 mV), since smp rises four cycles before rst falls.
+- **signoff took the memory figure for a unit slip.** At fast, 0.0018 mV against a limit of 0.1 mV was reported as not measured. The frame bench now names lownoise_memory_mv in as_printed.
+- **Noise estimate.** The noise bench reads 172 e- at tt in low-noise mode: 157 e- of integration noise weighted by 4 sin^2(pi f T) with T = 47.5 us, 69.5 e- of the hold's kT/C from two samples, and 8.9 e- of reset noise left unsettled at the reset sample, with the loop's time constant measured at 693 ns. The integration term is above the plan's 146 e-, since about 7.5 % of the weighted power lies above 10 MHz, which the estimate counts up to 10 GHz without the sample switch's band limit.
+- **CPU.** The frame bench runs 554 us in place of 229 us and took 7.0 minutes at tt with a few other runs on the machine, against about 2.7 before.
