@@ -237,7 +237,8 @@ signoff/pending.
      - Row lownoise_memory of the frame bench at every corner. After its standard frames the
        bench runs six low-noise frames back to back, and compares the dark frame after a
        1.1 nA frame near high-gain full scale with the dark frame after it, signal minus reset
-       sample at vout, within 0.1 mV.
+       sample at vout, within 0.1 mV. It reads 0.019 mV at worst, at slow (``bash .ci/run`` on
+       cb36745).
    * - R22
      - serious
      - A low-noise row holding the charge read with the nominal unit at every corner can
@@ -246,7 +247,7 @@ signoff/pending.
        to a standard-mode frame of the same current, scaled by 47.5/50, within 2 %.
      - Rows lownoise_charge (tt) and lownoise_vs_standard (every corner) of the frame bench,
        which runs the low-noise frames after the standard frames of the same currents in one
-       run.
+       run. They read 1.59 % at tt and 1.49 % at worst, at slow (``bash .ci/run`` on cb36745).
    * - R23
      - serious
      - Both circuit faults patch the S/H's schematic. Once the S/H is drawn, every bench

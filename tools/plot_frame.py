@@ -27,8 +27,8 @@ def main(source, target, run="make main"):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title(f"Frame bench at tt, extracted core ({run}): standard frames dark HG, dark LG, 0.5 nA HG, 20 nA,\n"
-                  "then low-noise frames 1.1 nA, dark HG twice, dark LG, 0.5 nA HG, 20 nA", fontsize=7)
+    top.set_title(f"Frame bench at tt, extracted core ({run})\nstandard: dark HG, dark LG, 0.5 nA HG, 20 nA; "
+                  "low-noise: 1.1 nA, dark HG twice, dark LG, 0.5 nA HG, 20 nA", fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0

@@ -40,7 +40,7 @@ def main(source, target, run="make lownoise-plot"):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=7)
     bottom.grid(alpha=0.3)
-    top.set_title(f"Low-noise frames at tt, extracted core ({run}): 0.5 nA high gain, then 20 nA with a gain switch",
+    top.set_title(f"Low-noise frames at tt, extracted core ({run})\n0.5 nA at high gain, then 20 nA with a gain switch",
                   fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=90)

@@ -1,6 +1,6 @@
 # CRADIG
 
-CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-sensor chip, in SKY130 at 1.8 V. One channel turns a photodiode current of 20 pA to 30 nA, integrated over a 50 us frame, into a held voltage on a 2 pF column line and a gain bit. A capacitive-feedback integrator (CTIA) starts every frame at high gain on one unit capacitor, sized so that the held sample reads 8 mV/fC as a 125 fF unit would. An auto-zeroed comparator watches its output, and when the output crosses the threshold a latch switches 31 more unit capacitors, held uncharged until then, across the feedback unit. The charge on the virtual ground is conserved, so the gain drops by 32 in the middle of the frame and nothing is lost. A sample-and-hold, a beta-multiplier bias and a SystemVerilog sequencer complete the channel.
+CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-sensor chip, in SKY130 at 1.8 V. One channel turns a photodiode current of 20 pA to 30 nA, integrated over a 50 us frame, into a held voltage on a 2 pF column line and a gain bit. A capacitive-feedback integrator (CTIA) starts every frame at high gain on one unit capacitor, sized so that the held sample reads 8 mV/fC as a 125 fF unit would. An auto-zeroed comparator watches its output, and when the output crosses the threshold a latch switches 31 more unit capacitors, held uncharged until then, across the feedback unit. The charge on the virtual ground is conserved, so the gain drops by 32 in the middle of the frame and nothing is lost. A sample-and-hold, a beta-multiplier bias and a SystemVerilog sequencer complete the channel. A low-noise mode puts the reset level on the column as well as the signal, so that the column's converter can subtract them (correlated double sampling).
 
 ## Block diagram
 
@@ -16,19 +16,19 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
                               |              v
                               +--> S/H: switch, 1 pF, follower --> col (2 pF)
  bias: beta multiplier, start-up, power-down --> nb pb (each OTA makes its own ncas pcas)
- sequencer (SystemVerilog, vccd): pd rst rld az win smp gain valid ready  <-- clk rst_n pd_req start
+ sequencer (SystemVerilog, vccd): pd rst rld az win smp gain valid rvalid ready  <-- clk rst_n pd_req start lownoise
 ```
 
 ## Results
 
-Figures are from `signoff run` on the three configurations in a `bash .ci/run` on a clean clone of commit 12d676a on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA, vout loads and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). doc/datasheet.md holds every row at every corner, generated from that run.
+Figures are from `signoff run` on the three configurations in a `bash .ci/run` on a clean clone of commit cb36745 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA, vout loads and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). Rows of the specification are judged in the standard mode. doc/datasheet.md holds every row at every corner, generated from that run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Frame charge error (whole channel from power-down) | at most 3 % | 0.23 % | tt | extracted core |
-| Gain-switched frame against high-gain frame | at most 2 % | 0.30 % | slow | extracted core |
-| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.129 % of FS | slow | extracted core |
-| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.050 % | slow | extracted core |
+| Gain-switched frame against high-gain frame | at most 2 % | 0.31 % | slow | extracted core |
+| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.138 % of FS | slow | extracted core |
+| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.053 % | slow | extracted core |
 | Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.95 to 32.09 | tt | extracted core |
 | Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.959 to 32.103 | tt | extracted core |
 | Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -1.96 to 1.93 mV | fast | extracted core |
@@ -37,47 +37,120 @@ Figures are from `signoff run` on the three configurations in a `bash .ci/run` o
 | Analog supply, power-down with clk running | at most 100 nA | 0.62 nA | fast | extracted core |
 | High-gain full scale | at least 50 fC | 70.0 fC | slow | extracted core |
 | Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow | extracted core |
-| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 72.5 deg | fast | extracted core (preamplifier: schematic) |
+| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 72.6 deg | fast | extracted core (preamplifier: schematic) |
 | Bias start-up | at most 10 us | 2.5 us | slow | schematic |
-| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.093 % of FS | fast | model and extracted core |
+| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.092 % of FS | fast | model and extracted core |
 | Model's high-gain INL over 200 currents | at most 0.3 % of HG FS | 0.063 % | slow | model |
 | S2 on-resistance over vout 0.75 to 1.35 V | at most 15 kOhm | 1.72 kOhm | slow | extracted core |
 | Held sample's drift over 200 us between frames | at most 1 mV | 0.049 mV | fast | schematic (S/H bench) |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | RTL in Icarus |
-| Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.345 ns, 0.107 ns | | OpenROAD flow on sky130hd |
+| Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.168 ns, 0.110 ns | | OpenROAD flow on sky130hd |
 | Column wake-up to a good first frame | at most 20 us | 12.63 us | tt | extracted core |
 | Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.0123 % | tt | extracted core |
 | Core DRC (KLayout deck and Magic) and LVS | zero errors, match | clean, 209 devices and 13 ports match | | layout |
-| Input noise, estimate (stretch) | at most 200 e- rms | 396 e- rms, missed | tt | extracted core |
+| Input noise, estimate (stretch), standard mode | at most 200 e- rms | 395 e- rms, missed | tt | extracted core |
+| Low-noise mode: input noise, estimate | at most 200 e- rms | 172 e- rms | tt | extracted core |
+| Low-noise mode: charge with the nominal unit and ratio | at most 3 % | 1.59 % | tt | extracted core |
+| Low-noise mode: charge against the standard frame, scaled by 47.5/50 | at most 2 % | 1.49 % | slow | extracted core |
+| Low-noise mode: dark frame after a frame near full scale | at most 0.1 mV at vout | 0.019 mV | slow | extracted core |
+| Reset-only load's switch over vout 0.75 to 1.35 V | at most 5 kOhm | 2.94 kOhm | slow | schematic |
 
-signoff labels the rows of the models configurations "met on the schematic" because the bias, OTA and S/H have no layout; its notes name those blocks as simulated from their netlists. All three configurations end `SIGNOFF PASS`: signoff/core.toml (the drawn core), signoff/cradig.toml (the channel) and signoff/column.toml (the column). `signoff/pending`, which CI prints, holds the stretch row noise, which gates nothing, and two parts beyond the specification that are not built yet. The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). Frame charge read 2.75 % at tt until every bank unit was sized from 7.75 to 7.64 um square, so that the S/H's slope and the ramp lag leave the conversion gain of a 125 fF unit (doc/design_notes.md). The column's dark channels read 0.17 % of FS away from the lone channel until a grounded column was drawn between clk and nb in the comparator, which cut their coupling from 1.47 fF to 0.056 fF. The follower-body fault raised the model's INL to 0.348 % at tt and 0.467 % at slow, and the late-window fault gave 26 testbench failures, in `signoff sim` runs on patched copies of an earlier commit. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
+The last five rows are the project's own, on the low-noise mode. signoff labels the rows of the models configurations "met on the schematic" because the bias, OTA, loads and S/H have no layout; its notes name those blocks as simulated from their netlists. All three configurations end `SIGNOFF PASS`: signoff/core.toml (the drawn core), signoff/cradig.toml (the channel) and signoff/column.toml (the column). `signoff/pending`, which CI prints, holds the stretch row noise of the standard mode, the drawn channel, which is not built yet, and the CPU time of CI, which is over its budget (Run times). The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The late-window fault gave 72 testbench failures on a patched copy of the low-noise sequencer. Frame charge read 2.75 % at tt until every bank unit was sized from 7.75 to 7.64 um square, so that the S/H's slope and the ramp lag leave the conversion gain of a 125 fF unit (doc/design_notes.md). The column's dark channels read 0.17 % of FS away from the lone channel until a grounded column was drawn between clk and nb in the comparator, which cut their coupling from 1.47 fF to 0.056 fF. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
 
 Ports, operating conditions and frame timing are in doc/datasheet.md.
 
+## Low-noise mode
+
+In low-noise mode every frame puts two samples on col, the reset level 2.5 us after rst falls and the signal 47.5 us later, and the column subtracts them. The reset switch's noise and injection are in both samples and cancel, so the noise estimate falls from 395 to 172 e- rms at tt. The 8 pF reset-only load stays on vout through the frame and band-limits the integrator, and its switch is a transmission gate that passes the whole output range. The standard mode is unchanged cycle for cycle.
+
+| Port | Dir | Function |
+|---|---|---|
+| lownoise | in | Mode of the requested frame (1 = low noise), registered with start, so a change takes effect at the next frame |
+| rvalid | out | The reset sample of a low-noise frame is held on col |
+| valid | out | The signal sample and its gain bit are held |
+
+A low-noise frame is 217 cycles of 250 ns.
+
+| Cycles | rst | rld | az | win | smp | col holds |
+|---|---|---|---|---|---|---|
+| 0 to 11 | 1 | 1 | 1 in 2 to 5 | 0 | 0 | last frame's signal sample, valid high |
+| 12 to 15 | 1 | 1 | 0 | 0 | 1 | tracks vout |
+| 16 to 25 | 0 | 1 | 0 | 0 | 1 | tracks vout |
+| 26 to 191 | 0 | 1 | 0 | 1 | 0 | reset sample, rvalid high |
+| 192 to 207 | 0 | 1 | 0 | 0 | 0 | reset sample, rvalid high |
+| 208 to 215 | 0 | 1 | 0 | 0 | 1 | tracks vout |
+| 216 | 0 | 1 | 0 | 0 | 0 | signal sample, valid high |
+
+The charge read is Q = Cu G_g (N_g dVs - dVr), where dVs and dVr are each sample's change from the low-noise dark frame of the same gain, N_g = 1 or 32 by the gain bit, and G_g is that gain's flat-field gain. The reset sample is always taken at high gain. The ramp lag cancels between two samples of one gain, while a gain-switched frame keeps about 1 % of its charge as a gain error, and the hold's kick when smp rises at cycle 208 leaves 0.5 to 0.9 % at high gain (doc/model_lownoise.md). Flat-field removes both.
+
+| Noise term, estimate at tt (e- rms) | Standard mode | Low-noise mode |
+|---|---|---|
+| Reset | 329 | 8.9, not settled at the reset sample; the rest cancels |
+| Integration | 213 | 157, weighted by 4 sin^2(pi f T), T = 47.5 us |
+| Hold kT/C | 49 | 70, two samples |
+| Total | 395 | 172 |
+
+![Low-noise frames at tt](doc/lownoise_tt.png)
+
+The frame bench runs six low-noise frames after its standard frames in the same run, at every corner. At tt the charge read with the nominal unit is within 1.59 % (the gain-switched frame, whose lag difference reads high), each lit frame is within 1.49 % of the standard frame of its gain at every corner (the worst at slow), and the dark frame after a 1.1 nA frame reads within 0.019 mV at vout of one after a dark frame (slow). The model carries the mode, and `make model-curve` records its curve over 200 currents at each corner (doc/model_lownoise.md, INL at most 0.083 % of HG FS at slow).
+
+## Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 7.64 um square MiM units (121.4 fF by the kit's model): the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. The extraction gives 1.37 fF from vg to vout, most of it the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
+
+## Model
+
+model/cradig_model.py follows the integrator's equations: finite OTA gain against vout and the ramp lag, the gain switch with charge conserved over the measured bank and the switch's own charge, MiM mismatch, the comparator's offset, delay and falling-edge strobes while win is high, leakage into vg and the hold, the S/H transfer, and the shot and kT/C terms, in both modes. Its parameters come from block simulations that its bench runs at the corner, on the same netlists as every other bench (the extracted core included). The bench `model` then runs six whole-channel frames of its own, a dark frame and two currents at each gain, and compares the two transfer curves after each has subtracted its own dark frame. They agree within 0.090 % of FS at tt, 0.085 % at slow and 0.092 % at fast (CI run above), against 0.5 %. The bench `modelcurve` runs only the block simulations and the model's own curves over 200 currents, and row model_hg_inl holds the model's high-gain INL to 0.3 %. Longer records are make targets: `make model-curve` (doc/model_transfer.md and doc/model_lownoise.md), `make model-ratio` (1000 mismatch draws, doc/model_ratio.md) and `make model-inl` (INL against integration time checked against the reference's Eq. 18, doc/model_inl.md).
+
+## Sequencer
+
+rtl/cradig_seq.sv holds the wake-up count and the frames of both modes. tests/logic/ holds a self-checking testbench around a behavioural model of the channel, which checks both frame tables cycle by cycle, the gain bit, valid and rvalid, ready after the count, lownoise changes between and inside frames, pd_req and rst_n inside frames of both modes, start held and start during wake-up, and a reset test that counts every unknown or floating output. Both run in Icarus as the bench `logic` (18263 cycle checks over 70 frames, 36 of them low-noise, no failure, no unknown output). flow/ takes the sequencer through the stock OpenROAD flow on sky130hd with the slow and fast Liberty and a 5 % derate, and the bench `flow` reads the routed design's violations and worst slack at both corners from the flow's reports. `make logic` and `make flow` run them alone.
+
+## Column
+
+netlist/cradig_column.spice is eight channels, each its own instance, on one cradig_bias. Only nb and pb are shared, because each channel's OTA makes its own cascode gates from mirrored current. bench/column_circuit.spice holds the column beside a lone channel with its own bias, supply and references, with one sequencer driving both, four dark channels, two that switch gain (30 nA and 3 nA) next to dark ones, and high-gain channels at 0.8 nA and 20 pA. The bench `column` of signoff/column.toml runs it from power-down through the first frame after the wake-up count. It holds the dark channels to the lone channel, and counts the wake-up as met when that frame's dark channels are within the transfer row's 1 % of FS of the lone channel and every gain bit is the one its charge calls for. The bench `column_long` runs a second frame as the settled reference of the first one for every channel, lit ones included. `make column-tt` and `make column-slow` run it and write doc/column_tt.md and doc/column_slow.md.
+
+A longer column loads the shared bias lines and the references in proportion to its length. Each channel puts 34 um2 of gate on nb and 72 um2 on pb, about 0.2 pF and 0.4 pF, while the bias's output branches stay at 0.5 uA, so the settling of nb and pb after power-down grows about linearly with the channel count. Eight channels settle within 1 mV in 3.8 us at tt (bench column in the CI run on b9efb14, schematic with the extracted core), against the 12.6 us that the wake-up count gives. The references see every channel's reset and gain switch at the same clock edges. Through the bench's 500 Ohm and 20 pF, eight channels move vref by 0.62 mV at most, and the dark channels still read within 0.013 % of FS of the lone one. We expect the step to grow with the channel count times the source impedance, so a column of 64 channels wants about 60 Ohm at vref, or a buffer for each group of eight, and a bias for each group of about twelve channels, or a longer count, keeps the wake-up inside the count at slow, where eight channels settle in 7.6 us (doc/column_slow.md).
+
+## Running it
+
+On a fresh machine of this project's kind, from the repository's root:
+
+| Job | Command |
+|---|---|
+| Main job: the frame bench at typical in both modes, with build/frame_tt.png and build/lownoise_tt.png (about 7 minutes) | `make main` |
+| Tests | `make test` |
+
+Both install the Python packages of `requirements.txt` and build the corner headers, the sequencer and the drawn core's GDS first. `bash .ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. Longer sweeps are make targets of their own: `make gmid` writes the gm/ID tables under build/gmid, and `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md (19 minutes of wall time and 119 CPU-minutes on 8 cores, on commit df27081).
+
+The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and extraction), the stock OpenROAD flow for the sequencer, Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
 ## Run times
 
-`bash .ci/run` on a clean clone of commit 12d676a took 1237 s of wall time and 127 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. signoff/cradig.toml took 1150 s of wall time and 120 CPU-minutes on six cores, signoff/column.toml 1178 s and 19.6 CPU-minutes on its own core beside it, and signoff/core.toml 83 s and 7.4 CPU-minutes. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output):
+`bash .ci/run` on a clean clone of commit cb36745 took 1748 s of wall time and 170 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. That is over the 150 CPU-minutes we allow, and the item is listed in `signoff/pending`. signoff/cradig.toml took 1447 s of wall time and 131 CPU-minutes on six cores, signoff/column.toml 1738 s and 29 CPU-minutes on its own core beside it, and signoff/core.toml 102 s and 9 CPU-minutes. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (18 frames at each corner) | 3 | 36.4 |
-| column (nine channels, 70.5 us) | 1 | 19.6 |
-| model (block runs and 6 frames at each corner) | 3 | 13.9 |
-| offset (30 mismatch samples at each corner) | 90 | 12.8 |
-| ratio (30 mismatch samples) | 30 | 8.4 |
-| frame | 3 | 8.3 |
-| wakeup | 3 | 6.8 |
-| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 3.6 |
-| supply | 2 | 3.5 |
-| loop | 3 | 2.9 |
-| fullscale | 1 | 1.8 |
-| modelcurve | 3 | 1.6 |
-| flow | 1 | 1.4 |
-| faults (four) | 4 | 1.7 |
-| switch, startup, noise, sh, logic | 11 | 0.3 |
-| all runs | 188 | 123.2 |
+| transfer (18 frames at each corner) | 3 | 39.2 |
+| column (nine channels, 70.5 us) | 1 | 28.9 |
+| frame (four standard and six low-noise frames) | 3 | 26.1 |
+| offset (30 mismatch samples at each corner) | 90 | 15.5 |
+| model (block runs and 6 frames at each corner) | 3 | 14.6 |
+| ratio (30 mismatch samples) | 30 | 10.4 |
+| wakeup | 3 | 6.2 |
+| supply | 2 | 4.6 |
+| loop | 3 | 4.5 |
+| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 4.5 |
+| modelcurve | 3 | 2.4 |
+| fullscale | 1 | 2.3 |
+| flow | 1 | 2.2 |
+| faults (four) | 4 | 2.2 |
+| switch, startup, noise, sh, logic | 11 | 0.4 |
+| all runs | 188 | 164.3 |
 
-The run before, on a clean clone of a50754d, took 1889 s and 210 CPU-minutes. The cuts that brought it down are in doc/design_notes.md, each with the figures it moved: the frame bench's 200 us hold gap moved to the S/H bench, the offset bench searches over strobe decisions, the whole-channel benches take twice the default truncation tolerance (xtrtol=14 with the co-simulated sequencer, whose XSPICE devices had cut it to 1, and trtol=14 elsewhere), and CI leaves a core free, since on this machine a transfer frame takes 37 to 41 s of CPU with up to seven runs side by side and about 51 s with eight. The column's run fell from 35 to 19.6 minutes and no longer sets the wall time alone. The two-frame column bench took 57 CPU-minutes at tt (`make column-tt`, doc/column_tt.md) and 60 at slow (`make column-slow`, doc/column_slow.md) before these cuts, on commit 38c9bdd.
+The low-noise mode adds about 15 of these minutes, nearly all in the frame bench, whose run grew from 229 to 554 us. The run on 12d676a, before the mode, took 1237 s and 127 CPU-minutes. The offset and coreratio benches, whose circuits did not change, took 15.5 and 4.5 minutes against 12.8 and 3.6 in that run, the column's one run, alone on its core and changed only by the load's switch, 28.9 against 19.6, and one transfer frame took 37 to 51 s of CPU alone on this machine in the course of one day, so the machine ran slower. The figure is still over the budget as measured. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
 
 ## Layout of the repository
 

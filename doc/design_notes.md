@@ -97,6 +97,17 @@ CI measured 210 CPU-minutes on a clean clone of a50754d against the 150 we allow
 - **Seven runs at once, not eight.** On this machine's 8 cores one transfer frame took 41 s of CPU alone, 37 to 41 s with five to seven copies side by side and about 51 s with eight. CI used to run eight runs of signoff/cradig.toml beside the column's one. It now gives the column one core and the other configurations two fewer than nproc.
 - **Result.** `bash .ci/run` on a clean clone of 12d676a took 1237 s of wall time and 127 CPU-minutes, against 1889 s and 210 before, and every configuration ended SIGNOFF PASS. The README gives each bench's minutes from that run.
 
+The low-noise mode's frames made the frame bench's run 554 us long, and CI measured 168 CPU-minutes on a clean clone of 0259b98. The cuts below were compared with that run, and the README gives the run after them.
+
+- **Four times the default truncation tolerance in the transfer, model and ratio frames.** One transfer frame at tt took 35.0 s of CPU at trtol=28 against 41.7 s at 14, side by side. At slow every held sample of the transfer bench moved by at most 26 uV, as a gain change that flat-field takes out, and the near-trip points moved with the probe frame's trip charge (69.6 against 70.0 fC at slow), so the last-strobe point crossed just after the last strobe and stayed at high gain. transfer_error read 0.0081, 0.1381 and 0.0208 % at tt, slow and fast against 0.0077, 0.1289 and 0.0207 %, hg_inl 0.0134, 0.0526 and 0.0106 % against 0.0133, 0.0497 and 0.0106 %, model_agreement 0.0901, 0.0847 and 0.0925 % against 0.0907, 0.0887 and 0.0933 %, and gain_ratio 31.95 to 32.086 against 31.95 to 32.087 (`bash .ci/run` on cb36745 against 0259b98). The ratio at tt with no mismatch read 32.017 at both settings.
+- **Not for the co-simulated benches.** xtrtol=20 and 28 in the frame bench stopped it with time-reversal errors in the Icarus shim (46 and 5 of them at tt), since a step that ngspice rejects after the shim has moved on asks Icarus to go back in time. The frame, wake-up, supply and column benches keep their settings.
+- **Not for the offset bench.** trtol=14 there moved single samples by up to 0.1 mV (0.98 against 1.08 mV at fast), so its decisions need the default.
+- **Not for the core's ratio.** A maximum step of 5 ns in place of 1 ns moved the core's ratio from 32.028 to 32.118 at tt.
+- **Two frames in the wake-up bench.** The bench ran three frames after ready and took the third as settled. On 0259b98 the second and third frames read within 1 nV of each other at tt, so the run now stops after the second (140 us against 193 us), which it takes as settled. wakeup and wakeup_vg_hold are unchanged (12.625 us, 0.191 mV at tt).
+- **The loop bench keeps the standard mode's loops.** Copies with the reset-only load kept on in integration read 89.6 and 87.5 deg at tt, 89.6 and 87.7 at slow and 89.5 and 87.0 at fast, at high and low gain (CI run on 0259b98), well above the 72.6 deg of the standard low-gain loop, and cost about 2 CPU-minutes a run of CI. They were taken out again.
+- **Clock edges.** Clock edges of 1 ns took 1 % less CPU than 0.15 ns, and a smooth clock with no breakpoints took 49 s against 37 to 41 s alone, so the clock stays as it is.
+- **A slower machine.** One transfer frame took 37.1 s of CPU alone, and 48 to 51 s alone an hour later, and 41 to 48 s with two to seven copies side by side in between. The CI run after the cuts measured 170 CPU-minutes, with the offset and coreratio benches, whose circuits did not change, 21 and 25 % slower than in the run on 12d676a. The budget is missed as measured, and signoff/pending lists it.
+
 ## Absolute gain
 
 Row frame_charge reads the charge of a high-gain and a gain-switched frame with the nominal 125 fF unit and ratio 32, so every gain error of the chain shows in it. It read 2.75 % against 3 % at tt, and the model bench's parameters at tt account for it (`signoff sim signoff/cradig.toml modelcurve --corner tt`, on a50754d):
