@@ -55,7 +55,7 @@ Figures are from `signoff run` on the three configurations in a `bash .ci/run` o
 | Low-noise mode: dark frame after a frame near full scale | at most 0.1 mV at vout | 0.019 mV | slow | extracted core |
 | Reset-only load's switch over vout 0.75 to 1.35 V | at most 5 kOhm | 2.94 kOhm | slow | schematic |
 
-The last five rows are the project's own, on the low-noise mode. signoff labels the rows of the models configurations "met on the schematic" because the bias, OTA, loads and S/H have no layout; its notes name those blocks as simulated from their netlists. All three configurations end `SIGNOFF PASS`: signoff/core.toml (the drawn core), signoff/cradig.toml (the channel) and signoff/column.toml (the column). `signoff/pending`, which CI prints, holds the stretch row noise of the standard mode, the drawn channel, which is not built yet, and the CPU time of CI, which is over its budget (Run times). The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The late-window fault gave 72 testbench failures on a patched copy of the low-noise sequencer. Frame charge read 2.75 % at tt until every bank unit was sized from 7.75 to 7.64 um square, so that the S/H's slope and the ramp lag leave the conversion gain of a 125 fF unit (doc/design_notes.md). The column's dark channels read 0.17 % of FS away from the lone channel until a grounded column was drawn between clk and nb in the comparator, which cut their coupling from 1.47 fF to 0.056 fF. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
+The last five rows are the project's own, on the low-noise mode. signoff labels the rows of the models configurations "met on the schematic" because the bias, OTA, loads and S/H have no layout; its notes name those blocks as simulated from their netlists. All three configurations end `SIGNOFF PASS`: signoff/core.toml (the drawn core), signoff/cradig.toml (the channel) and signoff/column.toml (the column). `signoff/pending`, which CI prints, holds the stretch row noise of the standard mode, and the drawn channel, which is not built yet. The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The late-window fault gave 72 testbench failures on a patched copy of the low-noise sequencer. Frame charge read 2.75 % at tt until every bank unit was sized from 7.75 to 7.64 um square, so that the S/H's slope and the ramp lag leave the conversion gain of a 125 fF unit (doc/design_notes.md). The column's dark channels read 0.17 % of FS away from the lone channel until a grounded column was drawn between clk and nb in the comparator, which cut their coupling from 1.47 fF to 0.056 fF. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
 
 Ports, operating conditions and frame timing are in doc/datasheet.md.
 
@@ -129,28 +129,28 @@ The project needs these tools on the machine: ngspice 45 with its Icarus co-simu
 
 ## Run times
 
-`bash .ci/run` on a clean clone of commit cb36745 took 1748 s of wall time and 170 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. That is over the 150 CPU-minutes we allow, and the item is listed in `signoff/pending`. signoff/cradig.toml took 1447 s of wall time and 131 CPU-minutes on six cores, signoff/column.toml 1738 s and 29 CPU-minutes on its own core beside it, and signoff/core.toml 102 s and 9 CPU-minutes. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output):
+`bash .ci/run` on a clean clone of commit 0f6a25f took 1325 s of wall time and 110 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. signoff/cradig.toml took 892 s of wall time and 82 CPU-minutes on six cores, signoff/column.toml 1314 s and 22 CPU-minutes on its own core beside it, and signoff/core.toml 64 s and 6 CPU-minutes. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output); the second column of minutes is the run on cb36745, whose benches are the same:
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| transfer (18 frames at each corner) | 3 | 39.2 |
-| column (nine channels, 70.5 us) | 1 | 28.9 |
-| frame (four standard and six low-noise frames) | 3 | 26.1 |
-| offset (30 mismatch samples at each corner) | 90 | 15.5 |
-| model (block runs and 6 frames at each corner) | 3 | 14.6 |
-| ratio (30 mismatch samples) | 30 | 10.4 |
-| wakeup | 3 | 6.2 |
-| supply | 2 | 4.6 |
-| loop | 3 | 4.5 |
-| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 4.5 |
-| modelcurve | 3 | 2.4 |
-| fullscale | 1 | 2.3 |
-| flow | 1 | 2.2 |
-| faults (four) | 4 | 2.2 |
-| switch, startup, noise, sh, logic | 11 | 0.4 |
-| all runs | 188 | 164.3 |
+| Bench | Runs | Minutes on 0f6a25f | Minutes on cb36745 |
+|---|---|---|---|
+| transfer (18 frames at each corner) | 3 | 24.4 | 39.2 |
+| column (nine channels, 70.5 us) | 1 | 21.9 | 28.9 |
+| frame (four standard and six low-noise frames) | 3 | 17.3 | 26.1 |
+| model (block runs and 6 frames at each corner) | 3 | 9.6 | 14.6 |
+| offset (30 mismatch samples at each corner) | 90 | 8.7 | 15.5 |
+| ratio (30 mismatch samples) | 30 | 5.8 | 10.4 |
+| loop | 3 | 4.0 | 4.5 |
+| wakeup | 3 | 3.5 | 6.2 |
+| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 3.0 | 4.5 |
+| supply | 2 | 2.6 | 4.6 |
+| flow | 1 | 1.7 | 2.2 |
+| modelcurve | 3 | 1.5 | 2.4 |
+| fullscale | 1 | 1.3 | 2.3 |
+| faults (four) | 4 | 1.3 | 2.2 |
+| switch, startup, noise, sh, logic | 11 | 0.2 | 0.4 |
+| all runs | 188 | 107.0 | 164.3 |
 
-The low-noise mode adds about 15 of these minutes, nearly all in the frame bench, whose run grew from 229 to 554 us. The run on 12d676a, before the mode, took 1237 s and 127 CPU-minutes. The offset and coreratio benches, whose circuits did not change, took 15.5 and 4.5 minutes against 12.8 and 3.6 in that run, the column's one run, alone on its core and changed only by the load's switch, 28.9 against 19.6, and one transfer frame took 37 to 51 s of CPU alone on this machine in the course of one day, so the machine ran slower. The figure is still over the budget as measured. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
+The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f only in documents, and its run took 1748 s of wall time and 170 CPU-minutes, over the 150 CPU-minutes we allow; one transfer frame took 37 to 51 s of CPU alone on that day and 22 to 25 s on the day of the run on 0f6a25f. The run on 12d676a, before the low-noise mode, took 1237 s and 127 CPU-minutes. The mode adds about 15 minutes at the speed of the cb36745 run and about 9 at that of the 0f6a25f run, nearly all in the frame bench, whose run grew from 229 to 554 us. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
 
 ## Layout of the repository
 

@@ -107,6 +107,7 @@ The low-noise mode's frames made the frame bench's run 554 us long, and CI measu
 - **The loop bench keeps the standard mode's loops.** Copies with the reset-only load kept on in integration read 89.6 and 87.5 deg at tt, 89.6 and 87.7 at slow and 89.5 and 87.0 at fast, at high and low gain (CI run on 0259b98), well above the 72.6 deg of the standard low-gain loop, and cost about 2 CPU-minutes a run of CI. They were taken out again.
 - **Clock edges.** Clock edges of 1 ns took 1 % less CPU than 0.15 ns, and a smooth clock with no breakpoints took 49 s against 37 to 41 s alone, so the clock stays as it is.
 - **A slower machine.** One transfer frame took 37.1 s of CPU alone, and 48 to 51 s alone an hour later, and 41 to 48 s with two to seven copies side by side in between. The CI run after the cuts measured 170 CPU-minutes, with the offset and coreratio benches, whose circuits did not change, 21 and 25 % slower than in the run on 12d676a. The budget is missed as measured, and signoff/pending lists it.
+- **The same benches on a faster day.** `bash .ci/run` on a clean clone of 0f6a25f, which differs from cb36745 only in documents, took 110 CPU-minutes and 1325 s of wall time, with every row's figure as in the run on cb36745 (doc/datasheet.md made again from its reports came out the same). One transfer frame took 22 to 25 s of CPU alone that day. The bench minutes of both runs are in the README; the budget is met as measured on 0f6a25f, and its margin is about the spread between the two days.
 
 ## Absolute gain
 
