@@ -195,7 +195,7 @@ def ratio(runs):
     text = ["# Model gain-ratio spread\n",
             "The model's low-to-high gain ratio under capacitor mismatch. Each draw gives the feedback unit and each of "
             f"the 31 bank units its own area mismatch, with sigma of 0.47 % over the square root of the area in um2 "
-            f"({model.unit_sigma() * 100:.4f} % for a 7.75 um square unit), around the unit and bank that the bank block "
+            f"({model.unit_sigma() * 100:.4f} % for a {model.UNIT_SIDE_UM} um square unit), around the unit and bank that the bank block "
             "simulation measured at the corner. The ratio is the charge per volt of vout at low gain over that at high "
             f"gain, with the OTA's finite gain at vout {LAG_VOUT} V. The extracted plate terms are drawn with the units.\n",
             source_line(runs, "model-ratio"),
