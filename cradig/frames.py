@@ -98,7 +98,6 @@ def frame_figures(frames, expected_gains):
     }
 
 
-
 # LOW-NOISE FRAMES
 def lownoise_charge(frame, dark, gain_bit, unit=UNIT_CAPACITOR):
     """Photocharge between the two samples with the nominal unit and ratio: Cu (N dVs - dVr).
@@ -107,8 +106,7 @@ def lownoise_charge(frame, dark, gain_bit, unit=UNIT_CAPACITOR):
     """
     if not (frame.lownoise and dark.lownoise):
         raise FrameError("a low-noise reading needs two low-noise frames")
-    signal = (frame.col - dark.col) * (RATIO if gain_bit else 1)
-    return (signal - (frame.reset_col - dark.reset_col)) * unit
+    return charge(frame, dark, gain_bit, unit) - (frame.reset_col - dark.reset_col) * unit
 
 
 def lownoise_figures(standard, lownoise):

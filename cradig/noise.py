@@ -90,13 +90,16 @@ print onoise_total > noise.txt
 .end
 """
 
-# The reset-only load stays on vout through the low-noise frame, so rld is held high here.
+# Low-noise integration: the reset-only load stays on vout through the frame, so rld is held
+# high, and the loop is closed for DC alone as in INTEGRATION. The noise and settling decks share it.
+LOWNOISE_CIRCUIT = """vrst rst 0 0
+vrld rld 0 {vdd}
+vdc vout dc 0.5
+ldc dc vg 1e12"""
+
 LOWNOISE = """* CRADIG noise in low-noise integration, high gain, reset-only load connected
 {common}
-vrst rst 0 0
-vrld rld 0 {{vdd}}
-vdc vout dc 0.5
-ldc dc vg 1e12
+{circuit}
 .control
 {latch}
 noise v(vout) vvref dec 20 {low} 10G
@@ -112,10 +115,7 @@ print onoise_total > noise.txt
 # at the reset sample.
 SETTLING = """* CRADIG closed-loop response in low-noise integration, high gain, reset-only load connected
 {common}
-vrst rst 0 0
-vrld rld 0 {{vdd}}
-vdc vout dc 0.5
-ldc dc vg 1e12
+{circuit}
 .control
 {latch}
 ac dec 50 {low} {high}
@@ -354,9 +354,10 @@ def main():
             for name, deck in (("reset", RESET), ("integration", INTEGRATION))]
     jobs.append((folder / "capacitance", CAPACITANCE.format(common=common, latch=control, frequency=PROBE_FREQUENCY),
                  "capacitance.txt"))
-    jobs.append((folder / "lownoise", LOWNOISE.format(common=common, latch=control, low=SPECTRUM_LOW), "spectrum.txt"))
-    jobs.append((folder / "settling", SETTLING.format(common=common, latch=control, low=RESPONSE_LOW, high=RESPONSE_HIGH),
-                 "response.txt"))
+    jobs.append((folder / "lownoise", LOWNOISE.format(common=common, circuit=LOWNOISE_CIRCUIT, latch=control, low=SPECTRUM_LOW),
+                 "spectrum.txt"))
+    jobs.append((folder / "settling", SETTLING.format(common=common, circuit=LOWNOISE_CIRCUIT, latch=control, low=RESPONSE_LOW,
+                                                      high=RESPONSE_HIGH), "response.txt"))
     paths = runner.run_all(jobs, workers=3)
     reset, integration = (total(path) for path in paths[:2])
     input_capacitance, feedback_capacitance = capacitances(paths[2])

@@ -78,6 +78,16 @@ def load_all(runs):
 
 
 # TRANSFER CURVE
+def curve_failures(prefix, inl, error):
+    """The specification's limits for the transistors' transfer, 0.3 % of HG FS for the INL and 1 % of FS for the error."""
+    failures = []
+    if inl > 0.3:
+        failures.append(f"{prefix}high-gain INL {inl:.4f} % of HG FS, over 0.3")
+    if error > 1.0:
+        failures.append(f"{prefix}transfer error {error:.4f} % of FS, over 1")
+    return failures
+
+
 def curve(runs):
     parameters, failures = load_all(runs)
     rows = []
@@ -87,10 +97,7 @@ def curve(runs):
         high = [point for point, _ in found if point.gain == 0]
         rows.append(f"| {corner} | {result['hg_inl_pct_fs']:.4f} | {result['error_pct_fs']:.4f} | {result['worst_point_na']:.4g} "
                     f"| {model.trip_charge(corner_parameters, transfer.VTH) * 1e15:.2f} | {max(point.current for point in high) * 1e9:.3g} |")
-        if result["hg_inl_pct_fs"] > 0.3:
-            failures.append(f"{corner}: high-gain INL {result['hg_inl_pct_fs']:.4f} % of HG FS, over 0.3")
-        if result["error_pct_fs"] > 1.0:
-            failures.append(f"{corner}: transfer error {result['error_pct_fs']:.4f} % of FS, over 1")
+        failures += curve_failures(f"{corner}: ", result["hg_inl_pct_fs"], result["error_pct_fs"])
         plot_errors(found, f"Model transfer error at {corner}", DOC / f"model_transfer_{corner}.png")
 
     text = ["# Model transfer curve\n",
@@ -113,6 +120,7 @@ def curve(runs):
 
 
 def lownoise_curve(runs, parameters):
+    """doc/model_lownoise.md and its plots, from the same parameters as the standard curve."""
     failures, rows = [], []
     for corner, corner_parameters in parameters.items():
         dark = transfer.dark_current(corner_parameters.temp)
@@ -121,10 +129,7 @@ def lownoise_curve(runs, parameters):
                     f"| {result['lownoise_worst_point_na']:.4g} | {corner_parameters.load_rld * 1e12:.3f} "
                     f"| {model.lag(corner_parameters, 0, hold=True, reset_load=True) * 1e9:.0f} "
                     f"| {result['lownoise_kick_pct']:+.3f} | {result['lownoise_hg_lag_pct']:+.3f} | {result['lownoise_lg_lag_pct']:+.3f} |")
-        if result["lownoise_hg_inl_pct_fs"] > 0.3:
-            failures.append(f"{corner}: low-noise high-gain INL {result['lownoise_hg_inl_pct_fs']:.4f} % of HG FS, over 0.3")
-        if result["lownoise_error_pct_fs"] > 1.0:
-            failures.append(f"{corner}: low-noise transfer error {result['lownoise_error_pct_fs']:.4f} % of FS, over 1")
+        failures += curve_failures(f"{corner}: low-noise ", result["lownoise_hg_inl_pct_fs"], result["lownoise_error_pct_fs"])
         plot_errors(found, f"Model low-noise transfer error at {corner}", DOC / f"model_lownoise_{corner}.png")
 
     text = ["# Model transfer curve, low-noise mode\n",
