@@ -264,8 +264,10 @@ signoff/pending.
        over strobe decisions instead of a slow ramp, and the whole-channel benches with the
        co-simulated sequencer keep trtol at 7 through xtrtol. Each cut was compared with the
        figures of the run before it (doc/design_notes.md).
-     - ``bash .ci/run`` on a clean clone of 12d676a: 1237 s of wall time and 127 CPU-minutes,
-       with each bench's minutes in the README.
+     - ``bash .ci/run`` on a clean clone of 12d676a: 1237 s of wall time and 127 CPU-minutes.
+       With the low-noise mode, 170 CPU-minutes on cb36745, on a day when the machine ran
+       slower, and 110 CPU-minutes on 0f6a25f, which differs from it only in documents. Each
+       bench's minutes of both runs are in the README.
    * - R25
      - serious
      - The channel's own configuration takes netlist/cradig_channel.spice as its LVS
