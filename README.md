@@ -150,7 +150,7 @@ The project needs these tools on the machine: ngspice 45 with its Icarus co-simu
 | switch, startup, noise, sh, logic | 11 | 0.2 | 0.4 |
 | all runs | 188 | 107.0 | 164.3 |
 
-The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f only in documents, and its run took 1748 s of wall time and 170 CPU-minutes, over the 150 CPU-minutes we allow; one transfer frame took 37 to 51 s of CPU alone on that day and 22 to 25 s on the day of the run on 0f6a25f. The run on 12d676a, before the low-noise mode, took 1237 s and 127 CPU-minutes. The mode adds about 15 minutes at the speed of the cb36745 run and about 9 at that of the 0f6a25f run, nearly all in the frame bench, whose run grew from 229 to 554 us. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
+The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f only in documents, and its run took 1748 s of wall time and 170 CPU-minutes, over the 150 CPU-minutes we allow; one transfer frame took 37 to 51 s of CPU alone on that day and 22 to 25 s on the day of the run on 0f6a25f. A later run on a clean clone of 055aaa0, whose measurement code was rearranged without changing a figure, took 1580 s and 126 CPU-minutes, every configuration ending `SIGNOFF PASS` with the same figures. The run on 12d676a, before the low-noise mode, took 1237 s and 127 CPU-minutes. The mode adds about 15 minutes at the speed of the cb36745 run and about 9 at that of the 0f6a25f run, nearly all in the frame bench, whose run grew from 229 to 554 us. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
 
 ## Layout of the repository
 
