@@ -39,11 +39,13 @@ $(BUILD)/rtl/cradig_seq.vvp: rtl/cradig_seq.sv rtl/cradig_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ rtl/cradig_seq_cosim.sv rtl/cradig_seq.sv
 
 # LAYOUT
-# The drawn core, from its gdstk script, and its picture for the README.
-layout: $(BUILD)/gds/cradig_core.gds
+# Each drawn cell comes from its own gdstk script, layout/NAME.py for cradig_NAME, which reads
+# the sizes of its devices from the cell's netlist.
+DRAWN := core
+layout: $(DRAWN:%=$(BUILD)/gds/cradig_%.gds)
 
-$(BUILD)/gds/cradig_core.gds: $(wildcard layout/*.py) netlist/cradig_switches.spice netlist/cradig_comparator.spice | setup
-	$(PYTHON) layout/core.py $@
+$(BUILD)/gds/cradig_%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard netlist/*.spice) | setup
+	$(PYTHON) layout/$*.py $@
 
 doc/core_layout.png: $(BUILD)/gds/cradig_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< cradig_core $@
