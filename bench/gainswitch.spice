@@ -36,7 +36,7 @@ xphotodiode vg 0 light photodiode
 
 * LOADS
 * The reset-only load stays released, and 150 fF stands for the comparator input.
-xload vg vout 0 vdda 0 cradig_load
+xload vout 0 vdda 0 cradig_load
 ccomparator vout 0 150f
 
 * CONTROL

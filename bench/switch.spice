@@ -36,7 +36,7 @@ xdut vg vout vref vth clk rst az win pd latched_gain vdda 0 nb cradig_core
 iprobe 0 xdut.plate_b 1u
 
 * The reset-only load's switch, held on as in a low-noise frame, with its own probe current.
-xload vg vout rld vdda 0 cradig_load
+xload vout rld vdda 0 cradig_load
 iprobe_load 0 xload.reset_load 1u
 
 * LOADS

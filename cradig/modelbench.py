@@ -106,7 +106,7 @@ vsmp smp 0 0
 xbias vdda 0 pd nb pb cradig_bias
 xota vref vg vout vdda 0 nb pb cradig_ota
 xcore vg vout vref vth clk rst az win pd latched_gain vdda 0 nb cradig_core
-xload vg vout rld vdda 0 cradig_load
+xload vout rld vdda 0 cradig_load
 xsh vout col smp pd vdda 0 nb cradig_sh
 xphotodiode vg 0 0 photodiode
 ccol col 0 2p
@@ -296,8 +296,7 @@ iprobe 0 xdut.hold dc 0
 xdut vout col smp pd vdda 0 nb cradig_sh
 
 * LOADS
-xload vg_load vout 0 vdda 0 cradig_load
-rvg_load vg_load 0 1e12
+xload vout 0 vdda 0 cradig_load
 ccol col 0 2p
 
 * CONTROL

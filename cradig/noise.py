@@ -46,7 +46,7 @@ xbias vdda 0 pd nb pb cradig_bias
 xota vref vg vout vdda 0 nb pb cradig_ota
 xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
 xphotodiode vg 0 0 photodiode
-xload vg vout rld vdda 0 cradig_load
+xload vout rld vdda 0 cradig_load
 xsh vout col 0 pd vdda 0 nb cradig_sh
 ccol col 0 2p
 .nodeset v({low_gain})=0 v({high_gain})={{vdd}}

@@ -328,3 +328,19 @@ def pin(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                          layer=label[0], texttype=label[1]))
     return (layer[0], layer[1], (snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def entries(names, devices, body):
+    """Row entries from instance names: "~" swaps source and drain, "/N" draws one of N equal fingers."""
+    result = []
+    for name in names:
+        if name in body:
+            result.append((name, body[name]))
+            continue
+        swap = name.startswith("~")
+        name, _, fingers = name.lstrip("~").partition("/")
+        model, w, l, drain, gate, source = devices[name]
+        if swap:
+            drain, source = source, drain
+        result.append((model, snap(w / int(fingers or 1)), l, drain, gate, source))
+    return result

@@ -4,7 +4,7 @@ xota vref iin vout vdda vssa nb pb cradig_ota
 xcore iin vout vref vth clk rst az win pd latched_gain vdda vssa nb cradig_core
 
 * LOADS ON VOUT
-xload iin vout rld vdda vssa cradig_load
+xload vout rld vdda vssa cradig_load
 
 * SAMPLE AND HOLD
 xsh vout col smp pd vdda vssa nb cradig_sh
