@@ -146,16 +146,5 @@ def pins(cell=None):
     return dict(PINS)
 
 
-def main(path):
-    lib = gdstk.Library()
-    cell = draw(lib)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    lib.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print("%s %.3f x %.3f um" % (CELL, x1 - x0, y1 - y0))
-    for net, (layer, datatype, box) in PINS.items():
-        print("%-6s %d/%d %s" % (net, layer, datatype, box))
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "..", "build", "gds", CELL + ".gds"))
+    rows.main(draw, pins, sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "..", "build", "gds", CELL + ".gds"))

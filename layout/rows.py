@@ -344,3 +344,17 @@ def entries(names, devices, body):
             drain, source = source, drain
         result.append((model, snap(w / int(fingers or 1)), l, drain, gate, source))
     return result
+
+
+def main(draw, pins, path):
+    """Draw a cell into its own library, write it to path, and print its size and pins."""
+    import os
+
+    library = gdstk.Library()
+    cell = draw(library)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print("%s %.3f x %.3f um" % (cell.name, x1 - x0, y1 - y0))
+    for net, (layer, datatype, box) in pins(cell).items():
+        print("%-6s %d/%d %s" % (net, layer, datatype, box))

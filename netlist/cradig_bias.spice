@@ -9,7 +9,8 @@ xmi2n pd_buf pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * CORE
 xm1 core core vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 21, L 1, weak inversion at 1 uA
 xm2 pb core degen vssa sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm/ID 24, L 1, eight fingers of xm1 for an exact ratio
-xr1 degen vssa vssa sky130_fd_pr__res_high_po w=0.35 l=73 $ about 74 kOhm for n Ut ln 8 at 1 uA
+xr1a degen r1_mid vssa sky130_fd_pr__res_high_po w=0.35 l=36.015 $ about 74 kOhm for n Ut ln 8 at 1 uA, folded in two bars, each 0.485 um shorter than half of 73 um for the second head
+xr1b r1_mid vssa vssa sky130_fd_pr__res_high_po w=0.35 l=36.015
 xm3 core pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10.5, L 2, unit source
 xm4 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10.5, L 2, unit source as diode
 
