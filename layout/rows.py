@@ -328,3 +328,64 @@ def pin(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                          layer=label[0], texttype=label[1]))
     return (layer[0], layer[1], (snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+# MULTI-FINGER TRANSISTORS
+def fingers(cell, x, y, model, w, l, strips, gates, pads=None):
+    """Fingers of width w on one diffusion, lower-left at (x, y).
+
+    strips names the net of each source or drain strip west to east, and gates the net of each
+    finger between them. pads gives each gate's pad side, "north" or "south" (all north by
+    default). Neighbouring gates on one net and one side share a poly and li bar. Terminals are
+    s0, s1, ... for the strips and g0, g1, ... for the gates, already keyed to their nets.
+    """
+    assert len(strips) == len(gates) + 1 and l >= 0.36  # narrower gates crowd their pads' npc
+    pads = pads or ["north"] * len(gates)
+    pfet = "pfet" in model
+    pitch = l + 0.28
+    length = 0.29 + len(gates) * pitch
+    rect(cell, DIFF, x, y, x + length, y + w)
+    terminals, nets = {}, {}
+    for index, net in enumerate(strips):
+        terminals["s%d" % index] = _contact_column(cell, x + 0.145 + index * pitch, y, y + w)
+        nets["s%d" % index] = net
+
+    # gates and their pads
+    half = max(0.165, l / 2)
+    for index, net in enumerate(gates):
+        gate_x = x + 0.285 + index * pitch + l / 2
+        pad_y = y + w + 0.35 if pads[index] == "north" else y - 0.35
+        rect(cell, POLY, gate_x - l / 2, min(y - 0.13, pad_y), gate_x + l / 2, max(y + w + 0.13, pad_y))
+        rect(cell, POLY, gate_x - half, pad_y - 0.165, gate_x + half, pad_y + 0.165)
+        square(cell, LICON, gate_x, pad_y, 0.085)
+        square(cell, NPC, gate_x, pad_y, 0.185)
+        square(cell, LI, gate_x, pad_y, 0.165)
+        square(cell, MCON, gate_x, pad_y, 0.085)
+        rect(cell, MET1, gate_x - STRIP / 2, pad_y - 0.165, gate_x + STRIP / 2, pad_y + 0.165)
+        terminals["g%d" % index] = Terminal(gate_x, pad_y - 0.165, pad_y + 0.165)
+        nets["g%d" % index] = net
+        if index and gates[index - 1] == net and pads[index - 1] == pads[index]:
+            rect(cell, POLY, gate_x - pitch, pad_y - 0.165, gate_x, pad_y + 0.165)
+            rect(cell, LI, gate_x - pitch, pad_y - 0.165, gate_x, pad_y + 0.165)
+            rect(cell, NPC, gate_x - pitch, pad_y - 0.185, gate_x, pad_y + 0.185)
+
+    # implants and well
+    rect(cell, PSDM if pfet else NSDM, x - 0.14, y - 0.125, x + length + 0.14, y + w + 0.125)
+    if "lvt" in model:
+        rect(cell, LVTN, x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    if pfet:
+        rect(cell, NWELL, x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    device = Device(model, (x, y, x + length, y + w), terminals, pfet, PSDM if pfet else NSDM, "lvt" in model)
+    device.nets = nets
+    return device
+
+
+def to_origin(cell, pins):
+    """Move a cell's shapes and labels so that its bounding box starts at (0, 0); returns the moved pins."""
+    (x0, y0), _ = cell.bounding_box()
+    for polygon in cell.polygons:
+        polygon.translate(-x0, -y0)
+    for label in cell.labels:
+        label.origin = (label.origin[0] - x0, label.origin[1] - y0)
+    return {net: (layer, datatype, (snap(a - x0), snap(b - y0), snap(c - x0), snap(d - y0)))
+            for net, (layer, datatype, (a, b, c, d)) in pins.items()}
