@@ -41,7 +41,7 @@ $(BUILD)/rtl/cradig_seq.vvp: rtl/cradig_seq.sv rtl/cradig_seq_cosim.sv
 # LAYOUT
 # Each drawn cell comes from its own gdstk script, layout/NAME.py for cradig_NAME, which reads
 # the sizes of its devices from the cell's netlist.
-DRAWN := core
+DRAWN := core sh
 layout: $(DRAWN:%=$(BUILD)/gds/cradig_%.gds)
 
 $(BUILD)/gds/cradig_%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard netlist/*.spice) | setup

@@ -28,6 +28,5 @@ xc1 hold vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, kT/C 64 uV
 * not move with the signal.
 xm15 vdda hold col col sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 24, wide to leave the sink 0.25 V at slow
 xm16 col nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA sink
-ccol col vssa 50f $ estimated wire load, with 30 fF of p-well junction
 
 .ends cradig_sh
