@@ -6,6 +6,7 @@ CRADIG low-to-high gain ratio from charge packets
 * INCLUDE
 .include $ROOT/netlist/cradig.spice
 .include $ROOT/netlist/cradig_channel.spice
+.include $ROOT/netlist/cradig_bias.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/supplies.spice
 

@@ -103,17 +103,15 @@ vwin win 0 0
 vsmp smp 0 0
 
 * DUT
+* The channel whole, so that its wiring between the blocks loads vg and vout as in a frame.
 xbias vdda 0 pd nb pb cradig_bias
-xota vref vg vout vdda 0 nb pb cradig_ota
-xcore vg vout vref vth clk rst az win pd latched_gain vdda 0 nb cradig_core
-xload vout rld vdda 0 cradig_load
-xsh vout col smp pd vdda 0 nb cradig_sh
+xchannel vg vref vth col latched_gain clk rst rld az win smp pd vdda 0 nb pb cradig_channel
 xphotodiode vg 0 0 photodiode
 ccol col 0 2p
 
 * STIMULUS
 vvg vg 0 dc 0.75 ac 0
-vvout vout 0 dc {vout} ac 0
+vvout xchannel.vout 0 dc {vout} ac 0
 
 * MEASURES
 * Each case writes the complex currents of both sources, flowing into their positive terminals.

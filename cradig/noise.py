@@ -43,11 +43,8 @@ vpd pd 0 0
 vvref vref 0 dc 0.75 ac 1
 vvth vth 0 1.25
 xbias vdda 0 pd nb pb cradig_bias
-xota vref vg vout vdda 0 nb pb cradig_ota
-xcore vg vout vref vth 0 rst 0 0 pd latched_gain vdda 0 nb cradig_core
+xchannel vg vref vth col latched_gain 0 rst rld 0 0 0 pd vdda 0 nb pb cradig_channel
 xphotodiode vg 0 0 photodiode
-xload vout rld vdda 0 cradig_load
-xsh vout col 0 pd vdda 0 nb cradig_sh
 ccol col 0 2p
 .nodeset v({low_gain})=0 v({high_gain})={{vdd}}
 vlatch latch_low 0 0
@@ -79,11 +76,11 @@ INTEGRATION = """* CRADIG noise in integration, high gain
 {common}
 vrst rst 0 0
 vrld rld 0 0
-vdc vout dc 0.5
+vdc xchannel.vout dc 0.5
 ldc dc vg 1e12
 .control
 {latch}
-noise v(vout) vvref dec 20 {low} 10G
+noise v(xchannel.vout) vvref dec 20 {low} 10G
 setplot noise2
 print onoise_total > noise.txt
 .endc
@@ -94,7 +91,7 @@ print onoise_total > noise.txt
 # high, and the loop is closed for DC alone as in INTEGRATION. The noise and settling decks share it.
 LOWNOISE_CIRCUIT = """vrst rst 0 0
 vrld rld 0 {vdd}
-vdc vout dc 0.5
+vdc xchannel.vout dc 0.5
 ldc dc vg 1e12"""
 
 LOWNOISE = """* CRADIG noise in low-noise integration, high gain, reset-only load connected
@@ -102,7 +99,7 @@ LOWNOISE = """* CRADIG noise in low-noise integration, high gain, reset-only loa
 {circuit}
 .control
 {latch}
-noise v(vout) vvref dec 20 {low} 10G
+noise v(xchannel.vout) vvref dec 20 {low} 10G
 setplot noise1
 wrdata spectrum.txt onoise_spectrum
 setplot noise2
@@ -119,7 +116,7 @@ SETTLING = """* CRADIG closed-loop response in low-noise integration, high gain,
 .control
 {latch}
 ac dec 50 {low} {high}
-let gain = mag(v(vout))
+let gain = mag(v(xchannel.vout))
 wrdata response.txt gain
 .endc
 .end
@@ -135,7 +132,7 @@ CAPACITANCE = """* CRADIG capacitance on vg, high gain, integrating
 vrst rst 0 0
 vrld rld 0 0
 vvout vout_drive 0 dc 1.25 ac 0
-rvout vout_drive vout 1
+rvout vout_drive xchannel.vout 1
 vvg vg_drive 0 dc 0.75 ac 1
 rvg vg_drive vg 1
 .control
@@ -154,9 +151,16 @@ print ac1.total ac2.feedback > capacitance.txt
 
 
 def latch_nodes(netlist):
-    """The gain latch's nodes: flat names in an extracted core, which labels them, else hierarchical."""
-    separator = "_" if "xswitches_low_gain" in Path(netlist).read_text() else "."
-    return tuple(f"xcore.xswitches{separator}{name}" for name in ("low_gain", "high_gain"))
+    """The gain latch's nodes in the channel: flat names in an extracted channel or core, which
+    label them, else hierarchical."""
+    text = Path(netlist).read_text()
+    if "xcore_xswitches_low_gain" in text:
+        path = "xchannel.xcore_xswitches_"
+    elif "xswitches_low_gain" in text:
+        path = "xchannel.xcore.xswitches_"
+    else:
+        path = "xchannel.xcore.xswitches."
+    return tuple(path + name for name in ("low_gain", "high_gain"))
 
 
 class NoiseError(Exception):

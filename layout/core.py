@@ -6,7 +6,7 @@ import gdstk
 import bank
 import comparator
 import switches
-from rows import LABEL, MET2, MET3, MET4, VIA2, VIA3, rect, snap
+from rows import LABEL, MET2, MET3, MET4, rect, snap, stack
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CELL = "cradig_core"
@@ -40,13 +40,7 @@ def horizontal(cell, layer, y, x0, x1, width=WIRE):
 
 
 def via(cell, x, y, low, high):
-    """Vias with pads from met(low) up to met(high), stacked at one point."""
-    metals = {2: MET2, 3: MET3, 4: MET4}
-    cuts = {2: VIA2, 3: VIA3}
-    for level in range(low, high):
-        rect(cell, cuts[level], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    for level in range(low, high + 1):
-        rect(cell, metals[level], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    stack(cell, x, y, low, high, PAD)
 
 
 def label(cell, layer, name, x, y):

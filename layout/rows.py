@@ -57,6 +57,16 @@ def rect(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
+def stack(cell, x, y, low, high, pad=0.6):
+    """Vias with square pads from met(low) up to met(high), stacked at one point."""
+    metals = {2: MET2, 3: MET3, 4: MET4}
+    cuts = {2: VIA2, 3: VIA3}
+    for level in range(low, high):
+        rect(cell, cuts[level], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    for level in range(low, high + 1):
+        rect(cell, metals[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
 def square(cell, layer, x, y, half):
     rect(cell, layer, x - half, y - half, x + half, y + half)
 

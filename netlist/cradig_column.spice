@@ -13,17 +13,18 @@ xchannel6 iin6 vref vth col6 latched_gain6 clk rst rld az win smp pd vdda vssa n
 xchannel7 iin7 vref vth col7 latched_gain7 clk rst rld az win smp pd vdda vssa nb pb cradig_channel
 
 * WIRING
-* Each shared line is taken as 200 um of met2: eight channels at a 20 um pitch and 40 um to the
-* bias and the control pins, at about 0.2 fF/um for a 0.3 um line over met1 beside its neighbours.
-cw_nb nb vssa 40f $ estimated wire load
-cw_pb pb vssa 40f $ estimated wire load
-cw_vref vref vssa 40f $ estimated wire load
-cw_vth vth vssa 40f $ estimated wire load
-cw_clk clk vssa 40f $ estimated wire load
-cw_rst rst vssa 40f $ estimated wire load
-cw_rld rld vssa 40f $ estimated wire load
-cw_az az vssa 40f $ estimated wire load
-cw_win win vssa 40f $ estimated wire load
-cw_smp smp vssa 40f $ estimated wire load
-cw_pd pd vssa 40f $ estimated wire load
+* Each shared line is taken as 845 um of met2 along the channels' south edges: eight channels at
+* their 100.655 um pitch and 40 um to the bias and the control pins, at about 0.2 fF/um for a
+* 0.3 um line over met1 beside its neighbours.
+cw_nb nb vssa 170f $ estimated wire load
+cw_pb pb vssa 170f $ estimated wire load
+cw_vref vref vssa 170f $ estimated wire load
+cw_vth vth vssa 170f $ estimated wire load
+cw_clk clk vssa 170f $ estimated wire load
+cw_rst rst vssa 170f $ estimated wire load
+cw_rld rld vssa 170f $ estimated wire load
+cw_az az vssa 170f $ estimated wire load
+cw_win win vssa 170f $ estimated wire load
+cw_smp smp vssa 170f $ estimated wire load
+cw_pd pd vssa 170f $ estimated wire load
 .ends

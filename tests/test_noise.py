@@ -57,12 +57,15 @@ def test_latch_with_a_missing_or_garbled_node_fails():
 
 
 def test_latch_nodes_follow_the_netlist(tmp_path):
-    flat = tmp_path / "flat.spice"
-    flat.write_text(".subckt cradig_core vg\nX1 xswitches_low_gain xswitches_high_gain vssa vssa nfet\n.ends\n")
+    channel = tmp_path / "channel.spice"
+    channel.write_text(".subckt cradig_channel iin\nX1 xcore_xswitches_low_gain xcore_xswitches_high_gain vssa vssa nfet\n.ends\n")
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt cradig_core vg\nX1 xswitches_low_gain xswitches_high_gain vssa vssa nfet\n.ends\n")
     nested = tmp_path / "nested.spice"
     nested.write_text(".subckt cradig_core vg\nxswitches vg cradig_switches\n.ends\n")
-    assert noise.latch_nodes(flat) == ("xcore.xswitches_low_gain", "xcore.xswitches_high_gain")
-    assert noise.latch_nodes(nested) == ("xcore.xswitches.low_gain", "xcore.xswitches.high_gain")
+    assert noise.latch_nodes(channel) == ("xchannel.xcore_xswitches_low_gain", "xchannel.xcore_xswitches_high_gain")
+    assert noise.latch_nodes(core) == ("xchannel.xcore.xswitches_low_gain", "xchannel.xcore.xswitches_high_gain")
+    assert noise.latch_nodes(nested) == ("xchannel.xcore.xswitches.low_gain", "xchannel.xcore.xswitches.high_gain")
 
 
 def test_capacitances_split_input_from_feedback(tmp_path):
