@@ -47,8 +47,8 @@ layout: $(DRAWN:%=$(BUILD)/gds/cradig_%.gds)
 $(BUILD)/gds/cradig_%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard netlist/*.spice) | setup
 	$(PYTHON) layout/$*.py $@
 
-doc/core_layout.png: $(BUILD)/gds/cradig_core.gds tools/plot_layout.py
-	$(PYTHON) tools/plot_layout.py $< cradig_core $@
+doc/%_layout.png: $(BUILD)/gds/cradig_%.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< cradig_$* $@
 
 # LOGIC
 # The sequencer's testbench and reset test in Icarus, and its run through the stock OpenROAD flow.

@@ -140,12 +140,15 @@ first landing.
      - serious
      - Once a cell has a layout, benches simulate its extraction, so a fault planted in the
        netlist of a drawn cell changes nothing that is simulated and is never caught.
-     - Circuit faults go into cells that stay schematic. A slip inside the core is a layout
-       fault that rebuilds the GDS.
-     - Faults sample_switch_standard_pmos (S/H, caught by sample_switch_ron at slow),
-       bank_unit_unstrapped (layout, caught by core_gain_ratio) and follower_body_grounded
-       (S/H follower's body on vssa, caught by model_hg_inl, the model's INL from the
-       block simulations, while model_agreement still holds), all in ``signoff run``.
+     - A fault in a drawn cell is a slip in its layout script, which the fault's build
+       (``make layout``) draws into the GDS that is extracted. Since R23 every analog block is
+       drawn, so the circuit faults live in layout/sh.py and the layout fault in the core's
+       bank script.
+     - Faults sample_switch_standard_pmos (the sample switch's PMOS drawn without the lvt
+       implant, caught by sample_switch_ron at slow), follower_body_grounded (the follower's
+       p-well taps on vssa, caught by model_hg_inl, the model's INL from the block
+       simulations) and bank_unit_unstrapped (layout, caught by core_gain_ratio), all in
+       ``signoff run``.
    * - R14
      - serious
      - Raw held samples differ from a model by the reset switch's injection, 3 to 6 mV at
@@ -213,9 +216,8 @@ Review of the low-noise mode, the drawn channel and the CPU budget
 
 The plans for a low-noise mode, for drawing the rest of the channel and for the CPU budget
 were read against the landed netlists, benches and run records. R24 was closed by the cuts of
-the CPU budget, and R21 and R22 by the low-noise mode and its frame bench. R23 and R25 belong
-to drawing the S/H and the channel, which is not built yet, so they are listed in
-signoff/pending.
+the CPU budget, and R21 and R22 by the low-noise mode and its frame bench. R23 and R25 were
+closed by drawing the S/H and the channel.
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +256,9 @@ signoff/pending.
        simulates its extraction, neither patch changes a simulated device, and CI fails.
      - The S/H's faults move into its layout script (build = "make layout") in the change
        that draws it, still aimed at sample_switch_ron and model_hg_inl.
-     - Not built yet. The faults stay in tests/faults as patches of netlist/cradig_sh.spice
-       while the S/H is a schematic, caught in ``signoff run signoff/cradig.toml``.
+     - tests/faults/sample_switch_standard_pmos.patch and follower_body_grounded.patch are
+       patches of layout/sh.py with build = "make layout" in signoff/cradig.toml, each
+       caught by its row in ``signoff run signoff/cradig.toml``.
    * - R24
      - serious
      - The CPU table dated from the first landing while CI measured 210 to 224 CPU-minutes,
@@ -276,5 +279,8 @@ signoff/pending.
      - The channel netlist holds no ideal element, and the wiring reaches the models
        configuration as parasitics written from the channel's extraction or as the extracted
        channel itself, chosen by measurement.
-     - Not built yet. The channel configuration's LVS, and gain_ratio against the channel's
-       extracted ratio at tt.
+     - signoff/cradig.toml and signoff/column.toml list the extracted channel, which every
+       bench that places a channel simulates. signoff/channel.toml's LVS matches the channel
+       netlist, and its ratio reads 31.972 at tt, as does the ratio bench of
+       signoff/cradig.toml with no mismatch (``signoff sim signoff/cradig.toml ratio --corner
+       tt --samples 0``), whose 30 samples span 31.916 to 32.027 at 3 sigma.

@@ -23,7 +23,7 @@ Failures met while building the first transistor-level channel, with their cause
 
 - **Comparator power-down current of 217 nA at fast.** The same L=0.15 PMOS leakage. Logic PMOS at L=0.35 brings it under 1 nA.
 - **Stored offset drifted -0.5 mV in 46 us at fast.** The off auto-zero switch on the reference side leaked 0.7 pA. Its L went from 0.5 to 1, and the drift fell to -0.3 mV.
-- **Junk swings on col.** The kit's pw2dn diode model, with its series resistance scaled to about 1e-11 Ohm, upsets the transient. The follower's p-well junction is lumped into the estimated wire load of col (about 30 fF).
+- **Junk swings on col.** The kit's pw2dn diode model, with its series resistance scaled to about 1e-11 Ohm, upsets the transient. The follower's p-well junction is lumped into the estimated wire load of col (about 30 fF). Since the S/H is drawn, its extraction gives the p-well to deep n-well junction as a 26.5 fF capacitor from col to vdda with no diode, and the schematic carries no estimate (`signoff extract signoff/cradig.toml cradig_sh`).
 - **Droop of -0.70 mV in 200 us at ff, 85 C, 1.7 V.** The pfet_01v8_lvt half of the sample switch at L=0.35 leaks with only -0.43 V of gate drive. L=0.5 brings the droop to -0.08 mV, and the slow on-resistance rises from 30 to 57 kOhm.
 - **Follower INL of 0.044% at slow.** The sink sat near the edge of saturation with col at 0.21 V. The follower is now 48 um wide, which puts col at 0.25 V and the INL at 0.014%.
 - **False comparator decision at 0.1 us in the offset bench.** The output latch powers up in either state. The measure starts after az.
@@ -47,6 +47,20 @@ Failures met while drawing the core (layout/) and simulating its extraction. The
 - **Junction areas.** The extracted junctions are larger than the netlist's (ad 0.197 against 0.122 um2 for a minimum device), because the gate keeps 0.24 um from the contacts at L = 0.15. The schematic's areas are left as they were; the extraction carries the drawn ones.
 - **Comparator offset of 1.25 mV on the extraction.** The offset bench read 1.248 mV at tt with no mismatch, against 0.046 mV on the schematic. The az_p track ended short of the mirror image of the gate_in stub, so gate_in took 0.086 fF more from az_p than gate_ref (about 0.9 mV when az_p falls), and strobe_n, vdda and vssa loaded one side of the preamp and latch more than the other. Every net of a mirrored pair now spans its partner's image, stubs are lengthened to cross both tracks of a pair or neither, shield tracks give each pair the same neighbours, and grounded met3 and met4 shields keep the input switch's drivers away from the gates. The az_p difference is 0.006 fF and the offset -0.051 mV at tt (`signoff sim signoff/cradig.toml offset --corner tt --samples 0`).
 - **Frame charge error of 5.97% at tt.** Magic counts met4 over met3 inside each capm as 5.4 fF of wiring in parallel with the 125 fF unit, although the capm between them is tied to met4 and the MiM model already holds the unit's capacitance. Row frame_charge, taken against the nominal unit, moved from 1.98% on the schematic to 5.97% on the extraction (`signoff sim signoff/cradig.toml frame --corner tt`). The top plate is now a 0.5 um met4 strip over one via3 column. On the extraction the vg to vout term fell to 1.38 fF, about 1.16 fF of it this plate term (`signoff extract signoff/core.toml cradig_core`), and frame_charge to 2.75% (`signoff run signoff/cradig.toml` in CI). Every unit, the feedback unit included, keeps the same strip, so the ratio is unchanged (32.00 at tt, `signoff sim signoff/core.toml coreratio --corner tt --samples 0`).
+
+## Drawn leaves and channel
+
+The OTA, loads, S/H and bias are drawn by layout/ota.py, load.py, sh.py and bias.py, and the channel by layout/channel.py. Layout figures are from `signoff extract` and `signoff run` of each block's own configuration, simulated ones from `signoff sim` at the corner named.
+
+- **MiM plates over the kit's size.** The 2 pF and 8 pF loads were single plates of 31.47 and 63.1 um. The kit's MiM generator in Magic stops at 30 um a side, and the KLayout deck flags capm wider than 40 um in both directions (capm.6). Each plate is now equal units of the same total area, four of 15.735 um and sixteen of 15.775 um, on one met3 sheet at vssa, so that no other met3 runs between them.
+- **Estimated wire loads.** The load's schematic carried 20 fF on vg and 40 fF on vout, and the S/H's 2 pF column capacitor sat inside the S/H. The estimates and vg's port on the load are gone, the column capacitor is in the benches, and every drawn leaf is simulated from its extraction.
+- **Fingers against the schematic.** LVS compares sizes after merging parallel devices, but the extraction keeps every finger as its own device, so the OTA's 17 schematic devices extract as 62 with its dummies, and the bias, loads and S/H as 81 against 63. The schematic's nf values are those drawn, so that the junction areas agree. The pair's dummies have every terminal on vssa, so LVS drops them.
+- **Resistor length.** res_high_po is drawn as two bars of 36.015 um in series, each 0.485 um shorter than half of the 73 um body, because the second pair of heads adds that much. The body marker is exactly l long, so that Magic extracts the schematic's l.
+- **Deep n-well rules.** The S/H's follower sits in a deep n-well with its p-well tied to col. Other n-wells keep 4.5 um from it (nwell.7), and the p-taps repeat at the fingers' south end, because no n-diffusion in a deep n-well may lie 15 um or more from a p-tap (LU.2.1).
+- **Coupling from col to the hold.** The hold's strap runs east towards the follower, and the extraction gives 3.48 fF from col to hold and 26.5 fF from col to vdda through the deep n-well.
+- **Via pads on neighbouring channel tracks.** In the channel's band of met2 tracks, the met3 pads of two nets' vias on neighbouring tracks came closer than 0.3 um. The tracks are now 0.55 um apart at the pads, and each net's drop takes the track order that keeps drops from crossing.
+- **vg beside vout.** With the loads in the orientation of their own layout, vout's lane ran along vg's on the west side. The loads are mirrored, so vout runs on the east edge, and a met4 vssa shield runs beside the vg lane. The channel's extraction gives 1.393 fF from vg to vout against 1.367 fF for the core alone, and 47 fF on iin, 37 fF of it to vssa from the lane and its shield, 0.31 fF from vg to latched_gain and 0.21 fF to the low-gain switch line under the vg lane (`signoff extract signoff/channel.toml cradig_channel`).
+- **The extracted channel's ratio.** The channel's own configuration reads a gain ratio of 31.972 at tt with no mismatch (`signoff run signoff/channel.toml`), and signoff/cradig.toml's ratio bench, which places the same extraction, reads 31.972 with no mismatch and 31.916 to 32.027 at 3 sigma over 30 samples at tt (`signoff sim signoff/cradig.toml ratio --corner tt`, with `--samples 0` for the first).
 
 ## Crossings
 
