@@ -14,14 +14,14 @@ set wr_singlescale
 set wr_vecnames
 save v(pd_req) v(pd) v(rst) v(smp) v(vref) v(lone_vref) v(xcolumn.nb) v(xcolumn.pb)
 + v(col) v(light) v(lone_gain) v(xlone.nb) v(xlone.xchannel.vout)
-+ v(col0) v(light0) v(latched_gain) v(xcolumn.xchannel0.xota.ncas) v(xcolumn.xchannel0.xota.pcas) v(xcolumn.xchannel0.vout)
-+ v(col1) v(light1) v(gain1) v(xcolumn.xchannel1.xota.ncas) v(xcolumn.xchannel1.xota.pcas) v(xcolumn.xchannel1.vout)
-+ v(col2) v(light2) v(gain2) v(xcolumn.xchannel2.xota.ncas) v(xcolumn.xchannel2.xota.pcas) v(xcolumn.xchannel2.vout)
-+ v(col3) v(light3) v(gain3) v(xcolumn.xchannel3.xota.ncas) v(xcolumn.xchannel3.xota.pcas) v(xcolumn.xchannel3.vout)
-+ v(col4) v(light4) v(gain4) v(xcolumn.xchannel4.xota.ncas) v(xcolumn.xchannel4.xota.pcas) v(xcolumn.xchannel4.vout)
-+ v(col5) v(light5) v(gain5) v(xcolumn.xchannel5.xota.ncas) v(xcolumn.xchannel5.xota.pcas) v(xcolumn.xchannel5.vout)
-+ v(col6) v(light6) v(gain6) v(xcolumn.xchannel6.xota.ncas) v(xcolumn.xchannel6.xota.pcas) v(xcolumn.xchannel6.vout)
-+ v(col7) v(light7) v(gain7) v(xcolumn.xchannel7.xota.ncas) v(xcolumn.xchannel7.xota.pcas) v(xcolumn.xchannel7.vout)
++ v(col0) v(light0) v(latched_gain) v(xcolumn.xchannel0.xota_ncas) v(xcolumn.xchannel0.xota_pcas) v(xcolumn.xchannel0.vout)
++ v(col1) v(light1) v(gain1) v(xcolumn.xchannel1.xota_ncas) v(xcolumn.xchannel1.xota_pcas) v(xcolumn.xchannel1.vout)
++ v(col2) v(light2) v(gain2) v(xcolumn.xchannel2.xota_ncas) v(xcolumn.xchannel2.xota_pcas) v(xcolumn.xchannel2.vout)
++ v(col3) v(light3) v(gain3) v(xcolumn.xchannel3.xota_ncas) v(xcolumn.xchannel3.xota_pcas) v(xcolumn.xchannel3.vout)
++ v(col4) v(light4) v(gain4) v(xcolumn.xchannel4.xota_ncas) v(xcolumn.xchannel4.xota_pcas) v(xcolumn.xchannel4.vout)
++ v(col5) v(light5) v(gain5) v(xcolumn.xchannel5.xota_ncas) v(xcolumn.xchannel5.xota_pcas) v(xcolumn.xchannel5.vout)
++ v(col6) v(light6) v(gain6) v(xcolumn.xchannel6.xota_ncas) v(xcolumn.xchannel6.xota_pcas) v(xcolumn.xchannel6.vout)
++ v(col7) v(light7) v(gain7) v(xcolumn.xchannel7.xota_ncas) v(xcolumn.xchannel7.xota_pcas) v(xcolumn.xchannel7.vout)
 tran 10n 70.5u 0 50n
 linearize
 
@@ -31,22 +31,22 @@ let pb = v(xcolumn.pb)
 let lone_nb = v(xlone.nb)
 let lone_vout = v(xlone.xchannel.vout)
 let gain0 = v(latched_gain)
-let ncas0 = v(xcolumn.xchannel0.xota.ncas)
-let ncas1 = v(xcolumn.xchannel1.xota.ncas)
-let ncas2 = v(xcolumn.xchannel2.xota.ncas)
-let ncas3 = v(xcolumn.xchannel3.xota.ncas)
-let ncas4 = v(xcolumn.xchannel4.xota.ncas)
-let ncas5 = v(xcolumn.xchannel5.xota.ncas)
-let ncas6 = v(xcolumn.xchannel6.xota.ncas)
-let ncas7 = v(xcolumn.xchannel7.xota.ncas)
-let pcas0 = v(xcolumn.xchannel0.xota.pcas)
-let pcas1 = v(xcolumn.xchannel1.xota.pcas)
-let pcas2 = v(xcolumn.xchannel2.xota.pcas)
-let pcas3 = v(xcolumn.xchannel3.xota.pcas)
-let pcas4 = v(xcolumn.xchannel4.xota.pcas)
-let pcas5 = v(xcolumn.xchannel5.xota.pcas)
-let pcas6 = v(xcolumn.xchannel6.xota.pcas)
-let pcas7 = v(xcolumn.xchannel7.xota.pcas)
+let ncas0 = v(xcolumn.xchannel0.xota_ncas)
+let ncas1 = v(xcolumn.xchannel1.xota_ncas)
+let ncas2 = v(xcolumn.xchannel2.xota_ncas)
+let ncas3 = v(xcolumn.xchannel3.xota_ncas)
+let ncas4 = v(xcolumn.xchannel4.xota_ncas)
+let ncas5 = v(xcolumn.xchannel5.xota_ncas)
+let ncas6 = v(xcolumn.xchannel6.xota_ncas)
+let ncas7 = v(xcolumn.xchannel7.xota_ncas)
+let pcas0 = v(xcolumn.xchannel0.xota_pcas)
+let pcas1 = v(xcolumn.xchannel1.xota_pcas)
+let pcas2 = v(xcolumn.xchannel2.xota_pcas)
+let pcas3 = v(xcolumn.xchannel3.xota_pcas)
+let pcas4 = v(xcolumn.xchannel4.xota_pcas)
+let pcas5 = v(xcolumn.xchannel5.xota_pcas)
+let pcas6 = v(xcolumn.xchannel6.xota_pcas)
+let pcas7 = v(xcolumn.xchannel7.xota_pcas)
 let vout0 = v(xcolumn.xchannel0.vout)
 let vout1 = v(xcolumn.xchannel1.vout)
 let vout2 = v(xcolumn.xchannel2.vout)

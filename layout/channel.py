@@ -247,6 +247,7 @@ def draw(lib):
     stack(cell, vout_x, top, 3, 4)
     vertical(cell, MET4, vout_x, top, core_y, LANE)
     stack(cell, vout_x, core_y, 3, 4)
+    label(cell, MET4, "vout", vout_x, (top + core_y) / 2)   # names the net for probes, as LVS would
     vertical(cell, MET3, vout_lane, band_a_bottom - 0.5, band_b.top + 0.5, WIRE)
 
     # VG
@@ -295,7 +296,8 @@ def pins(cell):
 def write_lef(cell, path):
     (_, _), (width, height) = cell.bounding_box()
     ports = {net: ((layer, datatype), box) for net, (layer, datatype, box) in pins(cell).items()}
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+    lines = ["# Written by layout/channel.py from the drawn channel, with make layout.",
+             "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {CELL}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {CELL} 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
     for net, (layer, (x0, y0, x1, y1)) in sorted(ports.items()):

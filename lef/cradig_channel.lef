@@ -1,3 +1,4 @@
+# Written by layout/channel.py from the drawn channel, with make layout.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -21,6 +21,8 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
 
 ## Results
 
+The drawn channel's first `bash .ci/run`, on a clean clone of commit f3d927e, took 1895 s of wall time and 198 CPU-minutes and did not pass. Every leaf's configuration and the channel's ended `SIGNOFF PASS`, and every row of signoff/cradig.toml was met except comparator_offset at fast (-3.19 mV against -3 mV, 3 sigma of the 30 samples). The column bench stopped on probe names of the flat channel, and the follower fault's run stopped on a net name lost when its channel fails LVS. Both of those are mended in the tree but not yet run in CI, and signoff/pending lists every open item. The table below is still the run on cb36745, before the leaves were drawn.
+
 Figures are from `signoff run` on the three configurations in a `bash .ci/run` on a clean clone of commit cb36745 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA, vout loads and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). Rows of the specification are judged in the standard mode. doc/datasheet.md holds every row at every corner, generated from that run.
 
 | Row | Limit | Worst | Where | Netlist |
@@ -93,6 +95,47 @@ The charge read is Q = Cu G_g (N_g dVs - dVr), where dVs and dVr are each sample
 ![Low-noise frames at tt](doc/lownoise_tt.png)
 
 The frame bench runs six low-noise frames after its standard frames in the same run, at every corner. At tt the charge read with the nominal unit is within 1.59 % (the gain-switched frame, whose lag difference reads high), each lit frame is within 1.49 % of the standard frame of its gain at every corner (the worst at slow), and the dark frame after a 1.1 nA frame reads within 0.019 mV at vout of one after a dark frame (slow). The model carries the mode, and `make model-curve` records its curve over 200 currents at each corner (doc/model_lownoise.md, INL at most 0.083 % of HG FS at slow).
+
+## Drawn channel
+
+![Drawn channel](doc/channel_layout.png)
+
+cradig_channel is one hard macro of 100.655 x 306.11 um, as wide as the core with its guard, so that channels abut at a pitch of 100.655 um in a column. layout/channel.py places the core at the top, the OTA and the S/H in a row under it, and the loads at the bottom, and draws the wires between them. vg runs on met4 from the core down to the iin pin and up to the OTA's vinn, with a grounded met4 shield beside it, and vout runs on met4 along the east side, so that the two lanes never run side by side. The extraction gives 1.393 fF from vg to vout against 1.367 fF for the core alone. All pins sit on the south edge: iin on met4 and the other fifteen on met3, within 13.4 um of the west corner. The bias stays a block of the column, beside the channels.
+
+lef/cradig_channel.lef is written by layout/channel.py with the GDS (`make layout`), and signoff/channel.toml checks that the committed copy is the one that the script writes. It has every pin on its metal and obstructs li1 and met1 to met5 over the whole macro, MiM arrays included, apart from the pin stubs, so that a chip's power grid is never routed over vg or the capacitors.
+
+Every analog block is drawn by a short gdstk script in layout/, which reuses the core's transistor rows (rows.py) and MiM unit (mim.py), and has a configuration of its own with DRC, LVS and one row on that block alone:
+
+| Cell | Layout | Size (um) | Row of its own configuration | Extracted, tt, slow, fast |
+|---|---|---|---|---|
+| cradig_ota | layout/ota.py | 44.85 x 43.65 | lowest open-loop gain over vout 0.75 to 1.25 V, at least 77 dB | 79.95, 78.49, 79.78 dB |
+| cradig_load | layout/load.py | 84.68 x 74.92 | reset-only load's switch over vout 0.75 to 1.35 V, at most 5 kOhm | 1.14, 2.94, 0.80 kOhm |
+| cradig_sh | layout/sh.py | 35.73 x 29.69 | sample switch's on-resistance, at most 200 kOhm | 16.0, 57.4, 10.5 kOhm |
+| cradig_bias | layout/bias.py | 43.3 x 26.5 | start-up under the column's eight OTAs, at most 10 us | 3.16, 5.91, 2.66 us |
+| cradig_channel | layout/channel.py | 100.655 x 306.11 | gain ratio at tt, 31.68 to 32.32 | 31.972 |
+
+The figures are from the configurations signoff/ota.toml, load.toml, sh.toml, bias.toml and channel.toml in `bash .ci/run` on a clean clone of commit f3d927e. Each cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
+
+- OTA: the input pair in common centroid (ABBA) with dummies at the north edge, where vinn's two inner gates rise on met1 straight to the pin, the folding sources and the NMOS mirror interdigitated, and the cascode-bias branches beside them.
+- Loads: 2 pF and 8 pF as four and sixteen MiM units of about 15.7 um on one vssa plate (the kit's MiM is at most 30 um a side), and the reset-only load's transmission gate and buffers in one row.
+- S/H: the 1 pF hold as one MiM unit, the follower in a deep n-well with its p-well tied to col, its sink, and the sample switch in the logic row.
+- Bias: the beta multiplier's 1:8 pair in common centroid, the mirrors matched, the res_high_po resistor in two bars with dummies, and the start-up apart.
+
+signoff/cradig.toml and signoff/column.toml list the extracted channel, so every bench that places a channel simulates the whole extraction with the wiring and its couplings, and every bench of one block simulates that block's own extraction. We chose this over writing the wiring's parasitics into a netlist of their own by measuring one supply bench (20 us of power-down and one frame, tt) on each netlist, with the runs side by side:
+
+| Blocks extracted | CPU s | Against the core alone | Time points |
+|---|---|---|---|
+| Core alone, every other block a schematic | 100 | | 56,305 |
+| Core and bias | 110 | +10 % | 56,253 |
+| Core and OTA | 122 | +22 % | 55,942 |
+| Core and loads | 103 | +3 % | 56,297 |
+| Core and S/H | 107 | +7 % | 56,308 |
+| Every leaf, no wiring between them | 127 | +27 % | 56,002 |
+| Whole channel with its wiring, and the bias | 145 | +45 % | 62,132 |
+
+These are single-threaded ngspice runs of the deck that `signoff sim signoff/cradig.toml supply --corner tt` wrote on commit 714ddd4, with the cells swapped, seven side by side. Device evaluation took 85 % of the analysis time, so the cost follows the count of extracted devices: the OTA's 17 devices extract as 62 fingers. The wiring adds 11 % more time points.
+
+The whole channel took 14 % more CPU than the leaves' own extractions with no wiring, and the wiring netlist would have added its own elements to the leaves' cost and a generator to the build. The channel configuration's ratio reads 31.972 at tt, as does the ratio bench of signoff/cradig.toml with no mismatch.
 
 ## Drawn core
 

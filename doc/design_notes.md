@@ -61,6 +61,9 @@ The OTA, loads, S/H and bias are drawn by layout/ota.py, load.py, sh.py and bias
 - **Via pads on neighbouring channel tracks.** In the channel's band of met2 tracks, the met3 pads of two nets' vias on neighbouring tracks came closer than 0.3 um. The tracks are now 0.55 um apart at the pads, and each net's drop takes the track order that keeps drops from crossing.
 - **vg beside vout.** With the loads in the orientation of their own layout, vout's lane ran along vg's on the west side. The loads are mirrored, so vout runs on the east edge, and a met4 vssa shield runs beside the vg lane. The channel's extraction gives 1.393 fF from vg to vout against 1.367 fF for the core alone, and 47 fF on iin, 37 fF of it to vssa from the lane and its shield, 0.31 fF from vg to latched_gain and 0.21 fF to the low-gain switch line under the vg lane (`signoff extract signoff/channel.toml cradig_channel`).
 - **The extracted channel's ratio.** The channel's own configuration reads a gain ratio of 31.972 at tt with no mismatch (`signoff run signoff/channel.toml`), and signoff/cradig.toml's ratio bench, which places the same extraction, reads 31.972 with no mismatch and 31.916 to 32.027 at 3 sigma over 30 samples at tt (`signoff sim signoff/cradig.toml ratio --corner tt`, with `--samples 0` for the first).
+- **Probes inside the flat channel.** The column bench probed xchannel0.xota.ncas, which the flat extraction of the channel names xchannel0.xota_ncas, and stopped (CI run on f3d927e). It now probes the flat names.
+- **Net names lost under a fault.** With the follower's p-well taps on vssa, the channel fails LVS, and its extraction then names only the labelled ports, so the model bench's drive of xchannel.vout reached no node and the fault's run stopped with no figure (CI run on f3d927e). The channel's vout lane now carries a label, and `signoff run signoff/cradig.toml --only faults` caught all three faults (model_hg_inl 0.448 % at slow, sample_switch_ron 4039 kOhm at slow, 72 testbench failures).
+- **Comparator offset at fast with a new draw.** With the drawn bias in the offset bench, the 30 mismatch samples are a new draw, and comparator_offset read -3.19 to 2.70 mV at fast against 3 mV (CI run on f3d927e), where the draw before had read -1.96 to 1.93 mV. 100 samples at fast read -2.61 to 2.13 mV (sigma 0.79 mV), so the row has little margin. Paired scratch runs of the same 30 samples, with device sizes edited in the extracted core, read -2.08 to 1.70 mV with the latch's cross-coupled NMOS at W 0.84 L 0.3 in place of W 0.42 L 0.15, -1.96 to 1.58 mV at W 1.26 L 0.45, and -1.92 to 1.57 mV with the first change and the latch's input PMOS at W 4. In another draw of 30 samples, twice the area of the cross-coupled PMOS raised sigma from 0.68 to 0.76 mV. The latch NMOS is not yet redrawn, so the row is open in signoff/pending.
 
 ## Crossings
 
