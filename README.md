@@ -203,8 +203,9 @@ The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f 
 | rtl/ | The sequencer and its vector wrapper for ngspice's d_cosim |
 | bench/ | ngspice benches, the bench photodiode, supplies and the co-simulated sequencer |
 | cradig/ | Measurement code of the benches, and the command benches (transfer, noise) |
-| signoff/ | The configurations (cradig.toml for the channel, core.toml for the drawn core, column.toml for the column), the locked limits and the pending list |
-| layout/ | The gdstk scripts of the drawn core: MiM unit, bank, transistor rows, switches, comparator and the top cell |
+| signoff/ | The configurations (cradig.toml for the channel, column.toml for the column, and one for each drawn cell: core, ota, load, sh, bias and channel), the locked limits and the pending list |
+| layout/ | The gdstk scripts of the drawn cells: MiM unit, transistor rows, bank, switches, comparator, core, OTA, loads, S/H, bias and the channel, which also writes the channel's LEF |
+| lef/ | The channel's LEF, written by layout/channel.py |
 | model/ | The Python model of the channel |
 | flow/ | The sequencer's stock OpenROAD flow settings, SDC and hooks |
 | tools/ | Corner headers, gm/ID sweeps, crossings, model records, the datasheet generator, the frame, transfer and layout plots |
