@@ -37,8 +37,8 @@ xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
 
 * CONTROL
-* Four times the default truncation tolerance, as in the transfer frames.
-.option trtol=28
+* Four times the default truncation tolerance and reltol 5e-4, as in the transfer frames.
+.option trtol=28 reltol=5e-4
 .control
 set wr_singlescale
 set wr_vecnames
