@@ -45,11 +45,11 @@ BAND_B = ["vssa", "vdda", "rld", "vout"]
 
 # Core nets, in the core's own coordinates: vg leaves the switches' via stack downwards and
 # turns west below the switches, where the core has no met4; vout drops from the end of its
-# met3 run in the gap between the switches and the comparator.
+# met3 run in the gap between the switches and the comparator. The heights of the vout and
+# vref runs are read from the core's labels, because they move whenever the comparator grows.
 CORE_VG = (42.75, 77.86)
 CORE_VG_TURN = 49.5
-CORE_VOUT = (72.9, 79.66)
-CORE_VREF_Y = 79.66
+CORE_VOUT_X = 72.9
 
 # LEF
 LEF_LAYERS = ["li1", "met1", "met2", "met3", "met4", "met5"]
@@ -219,7 +219,8 @@ def draw(lib):
     # CORRIDOR
     for band in (band_a, band_b):
         band.corridor = {net: columns[net] for net in CORRIDOR if net in band.nets}
-    vout_x = snap(CORE_X + CORE_VOUT[0])
+    runs = _core_runs(core_cell)
+    vout_x = snap(CORE_X + CORE_VOUT_X)
     band_b.add("vout", above=[(vout_lane, band_b.top + 0.5)])
     band_a.add("vout", above=[(vout_x, core_y)], below=[(vout_lane, band_a_bottom - 0.5)])
 
@@ -236,14 +237,14 @@ def draw(lib):
     for net in CORRIDOR:
         top = ys_a.get(net, ys_b.get(net))
         if net == "vref":
-            top = core_y + CORE_VREF_Y
+            top = core_y + runs["vref"]
         vertical(cell, MET3, columns[net], 0.0, top, width_of(net))
         label(cell, MET3, net, columns[net], PIN_HEIGHT / 2)
 
     # VOUT
     # From the core's met3 run down a met4 lane to band A, and from band A down between the
     # OTA and the S/H to band B.
-    top = core_y + CORE_VOUT[1]
+    top = core_y + runs["vout"]
     stack(cell, vout_x, top, 3, 4)
     vertical(cell, MET4, vout_x, top, core_y, LANE)
     stack(cell, vout_x, core_y, 3, 4)
@@ -280,6 +281,19 @@ def _core_ports(core_cell):
     """The core's south-edge ports on met3: {net: (x, y)} in the core's coordinates."""
     return {label.text: label.origin for label in core_cell.labels
             if label.layer == LABEL[MET3][0] and label.texttype == LABEL[MET3][1] and label.origin[1] < 1.0}
+
+
+def _core_runs(core_cell):
+    """Heights of the core's met3 runs of vout and vref, {net: y} in the core's coordinates."""
+    found = {}
+    for label in core_cell.labels:
+        if label.text in ("vout", "vref") and (label.layer, label.texttype) == LABEL[MET3] and label.origin[1] > 1.0:
+            if label.text in found:
+                raise ValueError(f"the core has two met3 labels of {label.text} above its edge")
+            found[label.text] = label.origin[1]
+    if set(found) != {"vout", "vref"}:
+        raise ValueError(f"the core's met3 labels of vout and vref are missing, found {sorted(found)}")
+    return found
 
 
 def pins(cell):
