@@ -11,28 +11,29 @@ NETLIST = os.path.join(HERE, "..", "netlist", "cradig_ota.spice")
 CELL = "cradig_ota"
 
 # FLOORPLAN
-# Bands of devices from south to north, each with met2 tracks in the channel to its north:
-# the mirror and its cascodes, the output cascodes, the folding sources, the tail with the
-# cascode-bias NMOS, and the input pair at the north edge, so that vinn only rises to its pin.
-AXIS = 25.3           # centre of the pair, the folding sources, the cascodes and the mirror
+# Bands of devices from south to north with met2 tracks between them: the mirror and its
+# cascodes, the folding sources, the tail with the cascode-bias NMOS, and at the north edge the
+# input pair between the pair and output cascodes, so that vinn only rises to its pin.
+AXIS = 25.3           # centre of the pair, the folding sources and the mirror
 GAP = rows.SAME_GAP
+WELL_SKIP = 0.5       # added to GAP where an n-well edge runs between two devices
 CLEAR = 0.3           # terminal reach to the first track
 REACH = 0.535         # gate pads beyond the diffusion
 NORTH_MARGIN = 1.0    # pair diffusion to the north edge
+HEIGHT = 43.645       # outline height, kept so that the channel and its LEF keep theirs
 WEST = 1.0            # west end of the tail band
 
 # DEVICES
 # Finger lists west to east. A leading "~" puts the drain on the west side.
 PAIR = ["~xm1", "xm2", "~xm2", "xm1"]
 PAIR_PADS = ["south", "north", "north", "south"]
-CASCODE_P = ["xm11", "~xm11", "xm11", "~xm11"]    # fold_p on the inner strips
-CASCODE_N = ["~xm12", "xm12", "~xm12", "xm12"]
+CASCODE_P = ["xm11", "~xm11"]      # fold_p on the inner strip
+CASCODE_N = ["xm12", "~xm12"]
+OUTPUT_P = ["xm5", "~xm5"]         # mirror and out on the inner strips
+OUTPUT_N = ["xm6", "~xm6"]
 TAIL = ["xm0", "~xm0"] * 4
-FOLDING = ["xm3", "~xm3", "xm4", "~xm4", "xm4", "~xm4", "xm3", "~xm3"] * 2
-OUTPUT_P = ["~xm5", "xm5", "~xm5", "xm5"]
-OUTPUT_N = ["~xm6", "xm6", "~xm6", "xm6"]
-MIRROR_NORTH = (["xm9", "~xm9"], ["xm10", "~xm10"])   # a ptap between the halves
-MIRROR_SOUTH = (["xm10", "~xm10"], ["xm9", "~xm9"])
+FOLDING = ["xm3", "~xm3", "xm4", "~xm4", "xm4", "~xm4", "xm3", "~xm3"]   # one of two halves, an ntap between
+MIRROR = (["~xm9", "xm10"], ["~xm10", "xm9"])   # ABBA, a ptap between the halves
 LOWER_P = ["xm7", "~xm7"]          # drains on the inner strip
 LOWER_N = ["xm8", "~xm8"]
 
@@ -40,18 +41,16 @@ LOWER_N = ["xm8", "~xm8"]
 # Lanes from south to north. A terminal below the channel lands on the lowest lane of its
 # net, one above on the highest.
 LOWER_LANES = ["vssa", "source_n", "source_p"]
-MIRROR_LANES = ["mirror"]
-DRAIN_LANES = ["vssa", "source_n", "source_p", "ncas", "out", "mirror"]
-FOLD_LANES = ["vdda", "pcas", "fold_n", "fold_p"]
-BIAS_LANES = ["vdda", "pb", "ncas", "nb", "vssa", "pcas"]
-PAIR_LANES = ["tail", "ncas", "vinp", "vssa", "drain_p", "drain_n", "fold_p", "fold_n"]
+DRAIN_LANES = ["ncas", "mirror", "out"]
+BIAS_LANES = ["vdda", "pb", "fold_p", "fold_n", "ncas", "pcas", "nb", "vssa"]
+PAIR_LANES = ["tail", "ncas", "vinp", "vssa", "vdda", "drain_p", "drain_n", "fold_p", "fold_n", "pcas",
+              "mirror", "out"]
 
 # COLUMNS
 # met3 columns join a net's tracks; those in PIN_NETS run on to the north edge.
 COLUMNS = {
     "vssa": 0.9, "vdda": 3.4, "nb": 5.65, "pb": 7.65, "vinp": 9.65, "ncas": 11.5, "mirror": 13.3,
-    "fold_p": 15.0, "source_p": AXIS - 1.6, "source_n": AXIS + 1.6, "fold_n": 35.5, "pcas": 36.8,
-    "out": 45.0,
+    "fold_p": 15.0, "fold_n": 35.5, "pcas": 36.8, "out": 45.0,
 }
 PIN_NETS = ("vssa", "vdda", "nb", "pb", "vinp", "out")
 PINS = {}
@@ -100,9 +99,12 @@ class Drawing:
     def band(self, x, y, items, align="bottom"):
         """Place items west to east from x with GAP between them.
 
-        An item is a finger list, (finger list, pads), "ptap" or "ntap", or a number of
-        microns to skip. Taps sit at the band's bottom or top edge (align).
+        An item is a finger list, (finger list or "dummy", pads), "ptap" or "ntap", or a number
+        of microns to skip. Taps sit at the band's bottom or top edge (align), or at both
+        joined on met1, which keeps a tall band's devices within latch-up reach of a tap. A device
+        shorter than the band sits at its bottom, or at its top with a third entry "top".
         """
+        height = self.height(items)
         placed, taps = [], []
         for item in items:
             if isinstance(item, float):
@@ -112,20 +114,50 @@ class Drawing:
                 taps.append((item, x))
                 x += rows.TAP_SIZE + GAP
                 continue
-            if item == "dummy":
-                model, w, l = self.size(PAIR)
-                device = rows.fingers(self.cell, x, y, model, w, l, ["vssa", "vssa"], ["vssa"], ["south"])
+            if isinstance(item, tuple):
+                what, pads, flush = (item + ("bottom",))[:3]
             else:
-                order, pads = item if isinstance(item, tuple) else (item, "north")
-                device = self.fingers(x, y, order, pads)
+                what, pads, flush = item, "north", "bottom"
+            model, w, l = self.size(self.order(item))
+            bottom = snap(y + height - w) if flush == "top" else y
+            if what == "dummy":
+                device = rows.fingers(self.cell, x, bottom, model, w, l, ["vssa", "vssa"], ["vssa"], [pads])
+            else:
+                device = self.fingers(x, bottom, what, pads)
             placed.append(device)
             x = device.box[2] + GAP
-        height = max(device.box[3] for device in placed) - y
         for kind, x in taps:
             device = rows.tap(self.cell, x, y + height - rows.TAP_SIZE if align == "top" else y, kind)
             device.nets = {"b": "vssa" if kind == "ptap" else "vdda"}
             placed.append(device)
+            if align == "both":
+                far = rows.tap(self.cell, x, y + height - rows.TAP_SIZE, kind).terminals["b"]
+                near = device.terminals["b"]
+                rect(self.cell, MET1, near.x - rows.STRIP / 2, near.y0, near.x + rows.STRIP / 2, far.y1)
         return sorted(placed, key=lambda device: device.box[0])
+
+    @staticmethod
+    def order(item):
+        """The finger list of a band item, a dummy's being one finger of the pair, or None."""
+        if isinstance(item, float) or item in ("ptap", "ntap"):
+            return None
+        order = item[0] if isinstance(item, tuple) else item
+        return PAIR[:1] if order == "dummy" else order
+
+    def height(self, items):
+        return max(self.size(self.order(item))[1] for item in items if self.order(item))
+
+    def lead(self, items, stop):
+        """Distance from a band's west end to the west end of items[stop]."""
+        total = 0.0
+        for item in items[:stop]:
+            if isinstance(item, float):
+                total += item
+            elif item in ("ptap", "ntap"):
+                total += rows.TAP_SIZE + GAP
+            else:
+                total += self.width(self.order(item)) + GAP
+        return total
 
     def channel(self, bottom, lanes, south, north):
         """Tracks in lanes from bottom up, and a stub from each terminal of the bands beside it.
@@ -177,82 +209,70 @@ def top(devices):
     return max(device.box[3] for device in devices)
 
 
+def well(cell, devices):
+    rect(cell, NWELL, min(d.box[0] for d in devices) - 0.18, min(d.box[1] for d in devices) - 0.18,
+         max(d.box[2] for d in devices) + 0.18, max(d.box[3] for d in devices) + 0.18)
+
+
 def draw(lib):
     cell = lib.new_cell(CELL)
     drawing = Drawing(cell)
     width = drawing.width
 
     # MIRROR AND LOWER CASCODES
-    # The mirror's two rows form a common centroid, their gate pads facing the mirror track.
-    south_y = snap(span(LOWER_LANES))
-    mirror_width = 2 * (width(MIRROR_SOUTH[0]) + GAP) + rows.TAP_SIZE
-    group = width(LOWER_P) + GAP + mirror_width + GAP + width(LOWER_N)
-    x = snap(AXIS - group / 2)
-    lower = drawing.band(x - GAP - rows.TAP_SIZE, south_y,
-                         ["ptap", LOWER_P, mirror_width + GAP, LOWER_N, "ptap"])
-    taps, cascodes = [lower[0], lower[3]], [lower[1], lower[2]]
-    mirror_x = snap(x + width(LOWER_P) + GAP)
-    mirror_south = drawing.band(mirror_x, south_y,
-                                [(MIRROR_SOUTH[0], "north"), "ptap", (MIRROR_SOUTH[1], "north")])
-    mirror_y = snap(top(mirror_south) + REACH)
-    north_y = snap(mirror_y + span(MIRROR_LANES) + REACH)
-    mirror_north = drawing.band(mirror_x, north_y,
-                                [(MIRROR_NORTH[0], "south"), "ptap", (MIRROR_NORTH[1], "south")], align="top")
-    drawing.channel(0, LOWER_LANES, [], [(mirror_south, {"vssa", "source_p", "source_n"}),
-                                          (cascodes, {"source_p", "source_n"}), (taps, {"vssa"})])
-    drawing.channel(mirror_y, MIRROR_LANES, [(mirror_south, {"mirror"})], [(mirror_north, {"mirror"})])
+    # The mirror is one row between its cascodes, its gate pads facing the mirror track.
+    lower_y = snap(span(LOWER_LANES))
+    items = ["ptap", LOWER_P, MIRROR[0], "ptap", MIRROR[1], LOWER_N, "ptap"]
+    lower = drawing.band(snap(AXIS - rows.TAP_SIZE / 2 - drawing.lead(items, 3)), lower_y, items)
+    drawing.channel(0, LOWER_LANES, [], [(lower, {"vssa", "source_p", "source_n"})])
+    drain_y = snap(top(lower) + REACH)
+    drawing.channel(drain_y, DRAIN_LANES, [(lower, {"ncas", "mirror", "out"})], [])
 
-    # OUTPUT CASCODES
-    # Placed so that the fold_p strips of xm5 fall on source strips of the folding row above,
-    # which keeps the two fold lanes free of crossing stubs.
-    drain_y = snap(top(cascodes) + REACH)
-    output_y = snap(drain_y + span(DRAIN_LANES) + REACH)
-    folding_x = snap(AXIS - width(FOLDING) / 2)
-    pitch = drawing.size(FOLDING)[2] + 0.28
-    nominal = AXIS - GAP / 2 - width(OUTPUT_P)
-    output_x = snap(nominal - ((nominal + pitch - folding_x) % (2 * pitch)))
-    output = drawing.band(output_x - GAP - rows.TAP_SIZE, output_y,
-                          ["ntap", (OUTPUT_P, "north"), (OUTPUT_N, "north"), pitch / 2, (["xm16"], "north"), "ntap"],
-                          align="top")
-    drawing.channel(drain_y, DRAIN_LANES, [(mirror_north, {"vssa", "source_p", "source_n"}),
-                                           (cascodes, {"ncas", "mirror", "out"})],
-                    [(output[1:3], {"mirror", "out"})])
+    # OUTLINE
+    # The bands from the folding sources up hang from the north edge, so that the spare height
+    # lies above the drain tracks, where only columns cross it.
+    (_, bottom), _ = cell.bounding_box()
+    bottom = min(bottom, min(y for _, y, _, _ in drawing.tracks) - 0.165)   # a column's end below its via
+    north = snap(bottom + HEIGHT)
+    folding_items = ["ntap", (["xm13"], "north"), (FOLDING, "north"), "ntap", (FOLDING, "north"), "ntap"]
+    tail_items = ["ptap", (["xm14"], "north"), (TAIL, "south"), (["xm15"], "south"), "ptap"]
+    input_items = [(["xm16"], "south"), "ntap", (OUTPUT_P, "south"), WELL_SKIP, "ptap", (CASCODE_P, "south"),
+                   ("dummy", "south", "top"), (PAIR, PAIR_PADS, "top"), ("dummy", "south", "top"),
+                   (CASCODE_N, "south"), "ptap", WELL_SKIP, (OUTPUT_N, "south"), "ntap"]
+    stack = sum(drawing.height(items) + REACH for items in (folding_items, tail_items, input_items))
+    stack += span(BIAS_LANES) + span(PAIR_LANES) + 2 * REACH
+    folding_y = snap(north - NORTH_MARGIN - stack)
+    assert folding_y >= drain_y + span(DRAIN_LANES) + REACH, "the bands overrun the outline"
 
-    # FOLDING SOURCES AND THE PCAS BRANCH'S PMOS
-    fold_y = snap(top(output) + REACH)
-    folding_y = snap(fold_y + span(FOLD_LANES) + REACH)
-    folding = drawing.band(folding_x - 2 * GAP - rows.TAP_SIZE - width(["xm13"]), folding_y,
-                           ["ntap", (["xm13"], "north"), (FOLDING, "north"), "ntap"], align="top")
-    drawing.channel(fold_y, FOLD_LANES, [(output, {"fold_p", "fold_n", "pcas", "vdda"})],
-                    [(folding, {"fold_p", "fold_n"})])
-    wells = output + folding
-    rect(cell, NWELL, min(d.box[0] for d in wells) - 0.18, output_y - 0.18,
-         max(d.box[2] for d in wells) + 0.18, top(folding) + 0.18)
+    # FOLDING SOURCES AND THE NCAS BRANCH'S PMOS
+    x = AXIS - rows.TAP_SIZE / 2 - drawing.lead(folding_items, 3)
+    folding = drawing.band(snap(x), folding_y, folding_items, align="top")
+    well(cell, folding)
 
     # TAIL AND THE CASCODE-BIAS NMOS
     bias_y = snap(top(folding) + REACH)
-    tail_y = snap(bias_y + span(BIAS_LANES) + REACH)
-    tail = drawing.band(WEST, tail_y, ["ptap", (["xm14"], "north"), (TAIL, "south"), (["xm15"], "south"), "ptap"])
-    drawing.channel(bias_y, BIAS_LANES, [(folding, {"vdda", "pb", "ncas"})],
+    tail = drawing.band(WEST, snap(bias_y + span(BIAS_LANES) + REACH), tail_items)
+    drawing.channel(bias_y, BIAS_LANES, [(folding, {"vdda", "pb", "ncas", "fold_p", "fold_n"})],
                     [(tail, {"nb", "vssa", "pcas"})])
 
-    # INPUT PAIR AND ITS CASCODES
+    # INPUT PAIR AND THE CASCODES
     # Dummies with every terminal on vssa, so LVS drops them, keep the pair's outer gates
-    # among equal neighbours. vinp's gate pads face south and vinn's north.
+    # among equal neighbours. vinp's gate pads face south and vinn's north, and the pair sits
+    # at the band's top, next to the north edge. The output cascodes take the band's ends in
+    # n-wells of their own, with the pcas diode beside xm5.
     pair_y = snap(top(tail) + REACH)
-    input_y = snap(pair_y + span(PAIR_LANES) + REACH)
-    group = 2 * (width(CASCODE_P) + GAP + width(["xm1"]) + GAP) + width(PAIR)
-    x = snap(AXIS - group / 2 - GAP - rows.TAP_SIZE)
-    inputs = drawing.band(x, input_y, ["ptap", (CASCODE_P, "south"), "dummy", (PAIR, PAIR_PADS), "dummy",
-                                       (CASCODE_N, "south"), "ptap"])
+    x = AXIS - width(PAIR) / 2 - drawing.lead(input_items, 7)
+    inputs = drawing.band(snap(x), snap(pair_y + span(PAIR_LANES) + REACH), input_items, align="both")
+    well(cell, [device for device in inputs if device.well and device.box[0] < AXIS])
+    well(cell, [device for device in inputs if device.well and device.box[0] > AXIS])
     drawing.channel(pair_y, PAIR_LANES, [(tail, {"tail", "ncas"})],
-                    [(inputs, {"vinp", "vssa", "ncas", "tail", "drain_p", "drain_n", "fold_p", "fold_n"})])
+                    [(inputs, {"vinp", "vssa", "vdda", "ncas", "tail", "drain_p", "drain_n", "fold_p",
+                               "fold_n", "pcas", "mirror", "out"})])
     drawing.check_stubs()
 
     # VINN
     # The two inner gates' pads are joined on met1 and rise straight to the pin.
-    pair = inputs[3]
-    north = snap(top(inputs) + NORTH_MARGIN)
+    pair = next(device for device in inputs if "vinn" in device.nets.values())
     first, second = [pair.terminals[key] for key, net in sorted(pair.nets.items()) if net == "vinn"]
     pad_y = (first.y0 + first.y1) / 2
     rect(cell, MET1, first.x - rows.STRIP / 2, first.y0, second.x + rows.STRIP / 2, first.y1)
