@@ -7,7 +7,7 @@ MACRO cradig_channel
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cradig_channel 0 0 ;
-  SIZE 100.655 BY 306.110 ;
+  SIZE 100.655 BY 306.470 ;
   PIN az
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -138,21 +138,21 @@ MACRO cradig_channel
   END win
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 100.655 306.110 ;
+      RECT 0.000 0.000 100.655 306.470 ;
     LAYER met1 ;
-      RECT 0.000 0.000 100.655 306.110 ;
+      RECT 0.000 0.000 100.655 306.470 ;
     LAYER met2 ;
-      RECT 0.000 0.000 100.655 306.110 ;
+      RECT 0.000 0.000 100.655 306.470 ;
     LAYER met3 ;
-      RECT 0.000 1.000 100.655 306.110 ;
+      RECT 0.000 1.000 100.655 306.470 ;
       RECT 0.000 0.000 0.050 1.000 ;
       RECT 12.750 0.000 100.655 1.000 ;
     LAYER met4 ;
-      RECT 0.000 1.000 100.655 306.110 ;
+      RECT 0.000 1.000 100.655 306.470 ;
       RECT 0.000 0.000 12.600 1.000 ;
       RECT 13.700 0.000 100.655 1.000 ;
     LAYER met5 ;
-      RECT 0.000 0.000 100.655 306.110 ;
+      RECT 0.000 0.000 100.655 306.470 ;
   END
 END cradig_channel
 
