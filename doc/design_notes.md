@@ -54,7 +54,7 @@ The OTA, loads, S/H and bias are drawn by layout/ota.py, load.py, sh.py and bias
 
 - **MiM plates over the kit's size.** The 2 pF and 8 pF loads were single plates of 31.47 and 63.1 um. The kit's MiM generator in Magic stops at 30 um a side, and the KLayout deck flags capm wider than 40 um in both directions (capm.6). Each plate is now equal units of the same total area, four of 15.735 um and sixteen of 15.775 um, on one met3 sheet at vssa, so that no other met3 runs between them.
 - **Estimated wire loads.** The load's schematic carried 20 fF on vg and 40 fF on vout, and the S/H's 2 pF column capacitor sat inside the S/H. The estimates and vg's port on the load are gone, the column capacitor is in the benches, and every drawn leaf is simulated from its extraction.
-- **Fingers against the schematic.** LVS compares sizes after merging parallel devices, but the extraction keeps every finger as its own device, so the OTA's 17 schematic devices extract as 62 with its dummies, and the bias, loads and S/H as 81 against 63. The schematic's nf values are those drawn, so that the junction areas agree. The pair's dummies have every terminal on vssa, so LVS drops them.
+- **Fingers against the schematic.** LVS compares sizes after merging parallel devices, but the extraction keeps every finger as its own device, so the OTA's 17 schematic devices extracted as 62 with its dummies (50 since its cascodes and mirror were cut to two fingers each, below), and the bias, loads and S/H as 81 against 63. The schematic's nf values are those drawn, so that the junction areas agree. The pair's dummies have every terminal on vssa, so LVS drops them.
 - **Resistor length.** res_high_po is drawn as two bars of 36.015 um in series, each 0.485 um shorter than half of the 73 um body, because the second pair of heads adds that much. The body marker is exactly l long, so that Magic extracts the schematic's l.
 - **Deep n-well rules.** The S/H's follower sits in a deep n-well with its p-well tied to col. Other n-wells keep 4.5 um from it (nwell.7), and the p-taps repeat at the fingers' south end, because no n-diffusion in a deep n-well may lie 15 um or more from a p-tap (LU.2.1).
 - **Coupling from col to the hold.** The hold's strap runs east towards the follower, and the extraction gives 3.48 fF from col to hold and 26.5 fF from col to vdda through the deep n-well.
@@ -63,7 +63,10 @@ The OTA, loads, S/H and bias are drawn by layout/ota.py, load.py, sh.py and bias
 - **The extracted channel's ratio.** The channel's own configuration reads a gain ratio of 31.972 at tt with no mismatch (`signoff run signoff/channel.toml`), and signoff/cradig.toml's ratio bench, which places the same extraction, reads 31.972 with no mismatch and 31.916 to 32.027 at 3 sigma over 30 samples at tt (`signoff sim signoff/cradig.toml ratio --corner tt`, with `--samples 0` for the first).
 - **Probes inside the flat channel.** The column bench probed xchannel0.xota.ncas, which the flat extraction of the channel names xchannel0.xota_ncas, and stopped (CI run on f3d927e). It now probes the flat names.
 - **Net names lost under a fault.** With the follower's p-well taps on vssa, the channel fails LVS, and its extraction then names only the labelled ports, so the model bench's drive of xchannel.vout reached no node and the fault's run stopped with no figure (CI run on f3d927e). The channel's vout lane now carries a label, and `signoff run signoff/cradig.toml --only faults` caught all three faults (model_hg_inl 0.448 % at slow, sample_switch_ron 4039 kOhm at slow, 72 testbench failures).
-- **Comparator offset at fast with a new draw.** With the drawn bias in the offset bench, the 30 mismatch samples are a new draw, and comparator_offset read -3.19 to 2.70 mV at fast against 3 mV (CI run on f3d927e), where the draw before had read -1.96 to 1.93 mV. 100 samples at fast read -2.61 to 2.13 mV (sigma 0.79 mV), so the row has little margin. Paired scratch runs of the same 30 samples, with device sizes edited in the extracted core, read -2.08 to 1.70 mV with the latch's cross-coupled NMOS at W 0.84 L 0.3 in place of W 0.42 L 0.15, -1.96 to 1.58 mV at W 1.26 L 0.45, and -1.92 to 1.57 mV with the first change and the latch's input PMOS at W 4. In another draw of 30 samples, twice the area of the cross-coupled PMOS raised sigma from 0.68 to 0.76 mV. The latch NMOS is not yet redrawn, so the row is open in signoff/pending.
+- **Comparator offset at fast with a new draw.** With the drawn bias in the offset bench, the 30 mismatch samples are a new draw, and comparator_offset read -3.19 to 2.70 mV at fast against 3 mV (CI run on f3d927e), where the draw before had read -1.96 to 1.93 mV. 100 samples at fast read -2.61 to 2.13 mV (sigma 0.79 mV), so the row has little margin. Paired scratch runs of the same 30 samples, with device sizes edited in the extracted core, read -2.08 to 1.70 mV with the latch's cross-coupled NMOS at W 0.84 L 0.3 in place of W 0.42 L 0.15, -1.96 to 1.58 mV at W 1.26 L 0.45, and -1.92 to 1.57 mV with the first change and the latch's input PMOS at W 4. In another draw of 30 samples, twice the area of the cross-coupled PMOS raised sigma from 0.68 to 0.76 mV. The latch's cross-coupled NMOS (xm44, xm45) are now drawn at W 0.84 L 0.3, and the 30 samples read -1.29 to 0.96 mV at tt, -1.16 to 1.12 mV at slow and -1.62 to 0.90 mV at fast at 3 sigma (`signoff sim signoff/cradig.toml offset --corner tt,slow,fast` on commit 9540406).
+- **Channel LVS after the comparator grew.** The wider latch NMOS made the core 0.36 um taller, and the channel split vref and left a met3 spacing error, because layout/channel.py held the heights of the core's vout and vref runs as numbers. It now reads them from the core's met3 labels, and the channel's LEF is 306.47 um tall.
+- **OTA fingers.** The OTA's cascodes (xm5, xm6, xm11, xm12) and its 1:1 mirror (xm9, xm10) went from four fingers to two, with W and L unchanged, so the OTA extracts as 50 devices and the channel as 225 in place of 237. The tail and folding sources keep one finger per bias unit, because the kit picks its model by finger width: at two fingers the tail current rose 18 % at tt and 40 % at slow, the folding current fell 32 and 38 %, and at slow the output branch lost its current. The open-loop gain reads 80.57, 79.22 and 80.28 dB at tt, slow and fast against 79.95, 78.49 and 79.78, and the channel's ratio 31.973 at tt (`signoff run signoff/ota.toml` and `signoff/channel.toml`).
+- **Latch-up reach in the OTA.** The 16 um band of cascodes had taps only at its foot, and the one-row mirror and folding rows had them only at their ends, so Magic flagged devices more than 15 um from a tap (LU.2, LU.3). The tall band now has taps at both ends joined on met1, and the mirror and folding rows a tap in the middle.
 
 ## Crossings
 
@@ -125,6 +128,14 @@ The low-noise mode's frames made the frame bench's run 554 us long, and CI measu
 - **Clock edges.** Clock edges of 1 ns took 1 % less CPU than 0.15 ns, and a smooth clock with no breakpoints took 49 s against 37 to 41 s alone, so the clock stays as it is.
 - **A slower machine.** One transfer frame took 37.1 s of CPU alone, and 48 to 51 s alone an hour later, and 41 to 48 s with two to seven copies side by side in between. The CI run after the cuts measured 170 CPU-minutes, with the offset and coreratio benches, whose circuits did not change, 21 and 25 % slower than in the run on 12d676a. The budget is missed as measured, and signoff/pending lists it.
 - **The same benches on a faster day.** `bash .ci/run` on a clean clone of 0f6a25f, which differs from cb36745 only in documents, took 110 CPU-minutes and 1325 s of wall time, with every row's figure as in the run on cb36745 (doc/datasheet.md made again from its reports came out the same). One transfer frame took 22 to 25 s of CPU alone that day. The bench minutes of both runs are in the README; the budget is met as measured on 0f6a25f, and its margin is about the spread between the two days.
+
+The drawn leaves and the channel's wiring raised CI to 198 CPU-minutes on a clean clone of f3d927e and 227 on 0d66d08. One transfer frame of the extracted channel took 46.7 s of CPU alone on the day of the cuts below, against 58 s with seven copies side by side in the CI run on f3d927e. Each cut was compared with the figures of that run or of a scratch run named beside it.
+
+- **reltol 5e-4 in the transfer, model and ratio frames.** The configuration's reltol of 1e-4 holds every other bench. On the transfer bench's 18 frames of the CI run on f3d927e, run again with only reltol changed, held samples moved by at most 45 uV at tt and 40 uV at slow, the trip charge not at all, and transfer_error read 0.0089 and 0.1321 % at tt and slow against 0.0102 and 0.1249 %, hg_inl 0.0135 and 0.0512 % against 0.0136 and 0.0484 %. At 3e-4 the samples moved as far (31 and 48 uV). One frame took 29.1 s at 5e-4, 33.0 s at 3e-4 and 45.8 s at 1e-4, as four runs side by side. Six ratio samples at tt moved by at most 0.0012. The model bench's frames are the transfer bench's deck, so they follow it.
+- **Not for the co-simulated benches.** reltol 3e-4 and 5e-4 in the frame bench at tt stopped it with time-reversal errors in the Icarus shim, as xtrtol above 14 does.
+- **Not for the offset bench.** At reltol 5e-4, 11 of the 30 samples at fast printed no offset, because a strobe left cmp off its rails or the bracket was lost.
+- **Device bypass.** `.option bypass=1` took 20 % less CPU on one transfer frame, but moved the held sample by 4.5 mV. Gear integration took 14 % more. Neither is used.
+- **OTA fingers.** Twelve fewer extracted devices in every channel (above).
 
 ## Absolute gain
 
