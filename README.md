@@ -141,7 +141,7 @@ The whole channel took 14 % more CPU than the leaves' own extractions with no wi
 
 ![Drawn core](doc/core_layout.png)
 
-The core is drawn by layout/core.py with gdstk and is 100.7 x 158.4 um. The bank is a 9 by 7 array of 7.64 um square MiM units (121.4 fF by the kit's model): the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. The extraction gives 1.37 fF from vg to vout, most of it the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
+The core is drawn by layout/core.py with gdstk and is 100.7 x 158.7 um. The bank is a 9 by 7 array of 7.64 um square MiM units (121.4 fF by the kit's model): the feedback unit at the centre, 31 bank units and three inner dummies placed so that the bank's centroid falls exactly on the feedback unit, and a ring of dummies. Every unit carries the same narrow met4 top plate and strap. The switches sit below the bank with the reset switch under the feedback unit's vg and vout lanes, and the comparator sits to the east with its preamplifier pair, offset caps and latch mirrored about one axis. The extraction gives 1.37 fF from vg to vout, most of it the plate term that every unit shares. `make layout` builds build/gds/cradig_core.gds, and `make doc/core_layout.png` redraws the picture.
 
 ## Model
 

@@ -1,6 +1,6 @@
 # CRADIG datasheet
 
-CRADIG is one channel of a dual-gain photocurrent integrator in SKY130 at 1.8 V. It integrates a photodiode current of 20 pA to 30 nA over a 50 us frame, switches from high to low gain (a ratio of 32) when its output crosses vth, and holds the result on a 2 pF column with a gain bit. Figures here are made by `signoff run signoff/cradig.toml`, with the core (bank, switches and comparator) simulated as its capacitance-only extraction and every other block as its schematic; the README's results table gives the worst of each row, its corner and its netlist.
+CRADIG is one channel of a dual-gain photocurrent integrator in SKY130 at 1.8 V. It integrates a photodiode current of 20 pA to 30 nA over a 50 us frame, switches from high to low gain (a ratio of 32) when its output crosses vth, and holds the result on a 2 pF column with a gain bit. Figures here are made by `signoff run signoff/cradig.toml` and `signoff/column.toml`. Every bench that places a channel simulates the capacitance-only extraction of the whole drawn channel (core, OTA, loads and S/H with the wiring between them) and of the drawn bias, and every bench of one block simulates that block's own extraction. The README's results table gives the worst of each row, its corner and its netlist.
 
 ## Operating conditions
 
@@ -119,9 +119,20 @@ A column (netlist/cradig_column.spice) is eight channels on one cradig_bias and 
 
 ## Layout
 
-![Drawn core](core_layout.png)
+![Drawn channel](channel_layout.png)
 
-The core (bank, switches and comparator) is drawn by layout/core.py and is 100.7 x 158.4 um. It is clean in DRC and matches in LVS.
+The channel is one hard macro, cradig_channel, of 100.655 x 306.47 um. It is as wide as the core with its guard, so channels abut at a pitch of 100.655 um in a column. The core (bank, switches and comparator, 100.655 x 158.66 um) sits at the top, the OTA and the S/H in a row under it and the vout loads at the bottom. Every pin is on the south edge, iin on met4 and the other fifteen on met3. lef/cradig_channel.lef gives the pins on their metal and obstructs li1 and met1 to met5 over the whole macro, MiM arrays included, so a chip's power grid must not be routed across it. The bias (cradig_bias, 43.345 x 26.465 um) is a block of the column beside the channels. Every cell is clean in DRC and matches its schematic in LVS.
+
+| Cell | Size (um) |
+|---|---|
+| cradig_channel | 100.655 x 306.47 |
+| cradig_core | 100.655 x 158.66 |
+| cradig_ota | 44.87 x 43.65 |
+| cradig_load | 84.68 x 74.92 |
+| cradig_sh | 35.73 x 29.69 |
+| cradig_bias | 43.345 x 26.465 |
+
+![Drawn core](core_layout.png)
 
 ## Results
 
