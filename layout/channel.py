@@ -14,9 +14,13 @@ CELL = "cradig_channel"
 
 # CORRIDOR
 # Every port but iin runs down the west edge on met3 to its pin on the south edge. vssa lies
-# next to the vg lane, so that no signal runs beside vg.
-CORRIDOR = ["vref", "vth", "clk", "rst", "az", "win", "pd", "smp", "rld", "nb", "pb",
-            "latched_gain", "col", "vdda", "vssa"]
+# next to the vg lane, so that no signal runs beside vg. In a column nb, pb, vref and vth are
+# shared and col is read, so each of them has only a rail, a static line (pd) or another bias
+# beside it, and a grounded shield (SHIELD) parts nb from the control lines. With nb between
+# rld and smp, their edges kicked nb through 15 fF and moved every dark channel of a column.
+SHIELD = "shield"
+CORRIDOR = ["vref", "vth", "pd", "clk", "rst", "az", "win", "smp", "rld", "latched_gain", SHIELD,
+            "nb", "pb", "vdda", "col", "vssa"]
 POWER = ("vdda", "vssa")
 WIRE = 0.4            # met3 corridor wire
 RAIL = 1.0            # vdda and vssa
@@ -39,8 +43,8 @@ SHIELD_GAP = 0.4      # vg lane to its vssa shield on met4
 # Band A under the core: nets that only drop from the core on top, so that their drops pass
 # no track that a leaf's pin rises to; then shared nets; then the leaves' own. Band B feeds
 # the loads.
-BAND_A = ["rst", "az", "win", "clk", "vth", "latched_gain", "vssa", "vdda", "nb", "pd", "pb", "smp",
-          "col", "vref", "vout"]
+BAND_A = ["rst", "az", "win", "clk", "smp", "latched_gain", "pd", "vssa", "nb", "pb", "vdda", "vth",
+          "vref", "col", "vout"]
 BAND_B = ["vssa", "vdda", "rld", "vout"]
 
 # Core nets, in the core's own coordinates: vg leaves the switches' via stack downwards and
@@ -218,7 +222,7 @@ def draw(lib):
 
     # CORRIDOR
     for band in (band_a, band_b):
-        band.corridor = {net: columns[net] for net in CORRIDOR if net in band.nets}
+        band.corridor = {net: columns[net] for net in CORRIDOR if net in band.nets and net != SHIELD}
     runs = _core_runs(core_cell)
     vout_x = snap(CORE_X + CORE_VOUT_X)
     band_b.add("vout", above=[(vout_lane, band_b.top + 0.5)])
@@ -235,11 +239,20 @@ def draw(lib):
     # Each port's met3 runs from its pin up to its highest track. vref goes on up to the core's
     # vref run, which ends at the core's west edge.
     for net in CORRIDOR:
+        if net == SHIELD:
+            continue
         top = ys_a.get(net, ys_b.get(net))
         if net == "vref":
             top = core_y + runs["vref"]
         vertical(cell, MET3, columns[net], 0.0, top, width_of(net))
         label(cell, MET3, net, columns[net], PIN_HEIGHT / 2)
+
+    # The corridor's shield rises from above the pins to band A's vssa track, which runs on
+    # west to it under the corridor wires between them.
+    shield_top = max(ys_a[net] for net in ("nb", "latched_gain", "vssa"))
+    vertical(cell, MET3, columns[SHIELD], PIN_HEIGHT + 0.5, shield_top, WIRE)
+    horizontal(cell, MET2, ys_a["vssa"], columns[SHIELD], columns["vssa"], width_of("vssa"))
+    stack(cell, columns[SHIELD], ys_a["vssa"], 2, 3, min(PAD, WIRE))
 
     # VOUT
     # From the core's met3 run down a met4 lane to band A, and from band A down between the

@@ -13,7 +13,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.350 0.000 3.750 1.000 ;
+        RECT 4.100 0.000 4.500 1.000 ;
     END
   END az
   PIN clk
@@ -21,7 +21,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 1.850 0.000 2.250 1.000 ;
+        RECT 2.600 0.000 3.000 1.000 ;
     END
   END clk
   PIN col
@@ -29,7 +29,7 @@ MACRO cradig_channel
     USE ANALOG ;
     PORT
       LAYER met3 ;
-        RECT 9.350 0.000 9.750 1.000 ;
+        RECT 11.450 0.000 11.850 1.000 ;
     END
   END col
   PIN iin
@@ -37,7 +37,7 @@ MACRO cradig_channel
     USE ANALOG ;
     PORT
       LAYER met4 ;
-        RECT 12.900 0.000 13.400 1.000 ;
+        RECT 13.650 0.000 14.150 1.000 ;
     END
   END iin
   PIN latched_gain
@@ -45,7 +45,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 8.600 0.000 9.000 1.000 ;
+        RECT 7.100 0.000 7.500 1.000 ;
     END
   END latched_gain
   PIN nb
@@ -53,7 +53,7 @@ MACRO cradig_channel
     USE ANALOG ;
     PORT
       LAYER met3 ;
-        RECT 7.100 0.000 7.500 1.000 ;
+        RECT 8.600 0.000 9.000 1.000 ;
     END
   END nb
   PIN pb
@@ -61,7 +61,7 @@ MACRO cradig_channel
     USE ANALOG ;
     PORT
       LAYER met3 ;
-        RECT 7.850 0.000 8.250 1.000 ;
+        RECT 9.350 0.000 9.750 1.000 ;
     END
   END pb
   PIN pd
@@ -69,7 +69,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 4.850 0.000 5.250 1.000 ;
+        RECT 1.850 0.000 2.250 1.000 ;
     END
   END pd
   PIN rld
@@ -85,7 +85,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 2.600 0.000 3.000 1.000 ;
+        RECT 3.350 0.000 3.750 1.000 ;
     END
   END rst
   PIN smp
@@ -117,7 +117,7 @@ MACRO cradig_channel
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 11.450 0.000 12.450 1.000 ;
+        RECT 12.200 0.000 13.200 1.000 ;
     END
   END vssa
   PIN vth
@@ -133,7 +133,7 @@ MACRO cradig_channel
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 4.100 0.000 4.500 1.000 ;
+        RECT 4.850 0.000 5.250 1.000 ;
     END
   END win
   OBS
@@ -146,11 +146,12 @@ MACRO cradig_channel
     LAYER met3 ;
       RECT 0.000 1.000 100.655 306.470 ;
       RECT 0.000 0.000 0.050 1.000 ;
-      RECT 12.750 0.000 100.655 1.000 ;
+      RECT 7.800 0.000 8.300 1.000 ;
+      RECT 13.500 0.000 100.655 1.000 ;
     LAYER met4 ;
       RECT 0.000 1.000 100.655 306.470 ;
-      RECT 0.000 0.000 12.600 1.000 ;
-      RECT 13.700 0.000 100.655 1.000 ;
+      RECT 0.000 0.000 13.350 1.000 ;
+      RECT 14.450 0.000 100.655 1.000 ;
     LAYER met5 ;
       RECT 0.000 0.000 100.655 306.470 ;
   END

@@ -100,7 +100,7 @@ The frame bench runs six low-noise frames after its standard frames in the same 
 
 ![Drawn channel](doc/channel_layout.png)
 
-cradig_channel is one hard macro of 100.655 x 306.47 um, as wide as the core with its guard, so that channels abut at a pitch of 100.655 um in a column. layout/channel.py places the core at the top, the OTA and the S/H in a row under it, and the loads at the bottom, and draws the wires between them. vg runs on met4 from the core down to the iin pin and up to the OTA's vinn, with a grounded met4 shield beside it, and vout runs on met4 along the east side, so that the two lanes never run side by side. The extraction gives 1.393 fF from vg to vout against 1.367 fF for the core alone. All pins sit on the south edge: iin on met4 and the other fifteen on met3, within 13.4 um of the west corner. The bias stays a block of the column, beside the channels.
+cradig_channel is one hard macro of 100.655 x 306.47 um, as wide as the core with its guard, so that channels abut at a pitch of 100.655 um in a column. layout/channel.py places the core at the top, the OTA and the S/H in a row under it, and the loads at the bottom, and draws the wires between them. vg runs on met4 from the core down to the iin pin and up to the OTA's vinn, with a grounded met4 shield beside it, and vout runs on met4 along the east side, so that the two lanes never run side by side. The extraction gives 1.393 fF from vg to vout against 1.367 fF for the core alone. All pins sit on the south edge: iin on met4 and the other fifteen on met3, within 14.2 um of the west corner. The bias stays a block of the column, beside the channels.
 
 lef/cradig_channel.lef is written by layout/channel.py with the GDS (`make layout`), and signoff/channel.toml checks that the committed copy is the one that the script writes. It has every pin on its metal and obstructs li1 and met1 to met5 over the whole macro, MiM arrays included, apart from the pin stubs, so that a chip's power grid is never routed over vg or the capacitors.
 
@@ -112,7 +112,7 @@ Every analog block is drawn by a short gdstk script in layout/, which reuses the
 | cradig_load | layout/load.py | 84.68 x 74.92 | reset-only load's switch over vout 0.75 to 1.35 V, at most 5 kOhm | 1.14, 2.94, 0.80 kOhm |
 | cradig_sh | layout/sh.py | 35.73 x 29.69 | sample switch's on-resistance, at most 200 kOhm | 16.0, 57.4, 10.5 kOhm |
 | cradig_bias | layout/bias.py | 43.3 x 26.5 | start-up under the column's eight OTAs, at most 10 us | 3.16, 5.91, 2.66 us |
-| cradig_channel | layout/channel.py | 100.655 x 306.47 | gain ratio at tt, 31.68 to 32.32 | 31.973 |
+| cradig_channel | layout/channel.py | 100.655 x 306.47 | gain ratio at tt, 31.68 to 32.32 | 31.922 |
 
 The figures are from the configurations signoff/ota.toml, load.toml, sh.toml, bias.toml and channel.toml in `bash .ci/run` on a clean clone of commit f3d927e. Each cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
 
@@ -135,7 +135,7 @@ signoff/cradig.toml and signoff/column.toml list the extracted channel, so every
 
 These are single-threaded ngspice runs of the deck that `signoff sim signoff/cradig.toml supply --corner tt` wrote on commit 714ddd4, with the cells swapped, seven side by side. Device evaluation took 85 % of the analysis time, so the cost follows the count of extracted devices: the OTA's 17 devices extracted as 62 fingers, and as 50 since its cascodes and mirror were cut to two fingers each. The wiring adds 11 % more time points.
 
-The whole channel took 14 % more CPU than the leaves' own extractions with no wiring, and the wiring netlist would have added its own elements to the leaves' cost and a generator to the build. The channel configuration's ratio reads 31.972 at tt, as does the ratio bench of signoff/cradig.toml with no mismatch.
+The whole channel took 14 % more CPU than the leaves' own extractions with no wiring, and the wiring netlist would have added its own elements to the leaves' cost and a generator to the build. The channel configuration's ratio reads 31.922 at tt, as does the ratio bench of signoff/cradig.toml with no mismatch (`signoff sim signoff/cradig.toml ratio --corner tt --samples 0`).
 
 ## Drawn core
 
