@@ -127,7 +127,7 @@ RUN ?= signoff run signoff/cradig.toml and signoff/column.toml
 .PHONY: datasheet frame-plot
 datasheet: frame-plot
 	$(PYTHON) tools/datasheet.py $(SPEC),$(COLUMN_SPEC) "$(RUN)" doc/datasheet.md
-	$(PYTHON) tools/plot_transfer.py $(SPEC) doc/transfer_corners.png "Transfer bench, extracted core ($(RUN))"
+	$(PYTHON) tools/plot_transfer.py $(SPEC) doc/transfer_corners.png "Transfer bench, extracted channel and bias ($(RUN))"
 
 frame-plot:
 	$(PYTHON) tools/plot_frame.py $(SPEC)/frame/tt/frame.txt doc/frame_tt.png "$(RUN)"

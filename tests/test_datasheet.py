@@ -24,7 +24,7 @@ def test_results_hold_every_row_at_its_corners():
     block = datasheet.results(table, datasheet.read_values(CASES / "datasheet_values.csv"), "run X")
     assert "| transfer error | at most 1 % of FS | 0.157 % of FS | slow |" in block
     assert "| gain_ratio |  | 31.96 to 32.09 |  |  | extracted |" in block
-    assert "| transfer_error | % of FS | 0.05 | 0.157 | 0.09 | schematic, core extracted |" in block
+    assert "| transfer_error | % of FS | 0.05 | 0.157 | 0.09 | schematic |" in block
     text = datasheet.replace(f"before\n{datasheet.BEGIN}\nold\n{datasheet.END}\nafter\n", block)
     assert text.startswith("before\n") and text.endswith("after\n") and "old" not in text
 

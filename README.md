@@ -21,43 +21,45 @@ CRADIG is a dual-gain photocurrent integrator hard macro for an industrial line-
 
 ## Results
 
-The drawn channel's first `bash .ci/run`, on a clean clone of commit f3d927e, took 1895 s of wall time and 198 CPU-minutes and did not pass. Every leaf's configuration and the channel's ended `SIGNOFF PASS`, and every row of signoff/cradig.toml was met except comparator_offset at fast (-3.19 mV against -3 mV, 3 sigma of the 30 samples). The column bench stopped on probe names of the flat channel, and the follower fault's run stopped on a net name lost when its channel fails LVS. Both of those are mended in the tree but not yet run in CI, and signoff/pending lists every open item. The table below is still the run on cb36745, before the leaves were drawn.
-
-Figures are from `signoff run` on the three configurations in a `bash .ci/run` on a clean clone of commit cb36745 on this machine. The core (bank, switches and comparator) is simulated as its capacitance-only extraction in every bench that uses it; the bias, OTA, vout loads and S/H are simulated as schematics. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). Rows of the specification are judged in the standard mode. doc/datasheet.md holds every row at every corner, generated from that run.
+Figures are from `signoff run` on every configuration in a `bash .ci/run` on a clean clone of commit ed9ad35 on this machine, which ended with every configuration `SIGNOFF PASS`. Every bench that places a channel simulates the capacitance-only extraction of the whole drawn channel (core, OTA, loads and S/H with the wiring between them) and of the drawn bias, and every bench of one block simulates that block's own extraction. Worst of the row's corners (tt: 1.8 V, 25 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C). Rows of the specification are judged in the standard mode. doc/datasheet.md holds every row at every corner, generated from that run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Frame charge error (whole channel from power-down) | at most 3 % | 0.23 % | tt | extracted core |
-| Gain-switched frame against high-gain frame | at most 2 % | 0.31 % | slow | extracted core |
-| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.138 % of FS | slow | extracted core |
-| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.053 % | slow | extracted core |
-| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.95 to 32.09 | tt | extracted core |
-| Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.959 to 32.103 | tt | extracted core |
-| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -1.96 to 1.93 mV | fast | extracted core |
-| Wake-up from power-down | at most 20 us | 12.6 us | every corner | extracted core |
-| Analog supply, active | at most 40 uA | 26.7 uA | tt | extracted core |
-| Analog supply, power-down with clk running | at most 100 nA | 0.62 nA | fast | extracted core |
-| High-gain full scale | at least 50 fC | 70.0 fC | slow | extracted core |
-| Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow | extracted core |
-| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 72.6 deg | fast | extracted core (preamplifier: schematic) |
-| Bias start-up | at most 10 us | 2.5 us | slow | schematic |
-| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.092 % of FS | fast | model and extracted core |
+| Frame charge error (whole channel from power-down) | at most 3 % | 0.54 % | tt | extracted channel and bias |
+| Gain-switched frame against high-gain frame | at most 2 % | 0.74 % | tt | extracted channel and bias |
+| Transfer error, 20 pA to 30 nA | at most 1 % of FS | 0.126 % of FS | slow | extracted channel and bias |
+| High-gain INL, endpoint fit | at most 0.3 % of HG FS | 0.049 % | slow | extracted channel and bias |
+| Low-to-high gain ratio, whole integrator, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.86 to 31.97 | tt | extracted channel and bias |
+| Low-to-high gain ratio, channel alone, no mismatch | 31.68 to 32.32 | 31.922 | tt | extracted channel |
+| Low-to-high gain ratio, core alone, 30 mismatch samples | 31.68 to 32.32 at 3 sigma | 31.964 to 32.086 | tt | extracted core |
+| Comparator offset after auto-zero, 30 samples | within 3 mV at 3 sigma | -1.62 to 1.12 mV | fast | extracted core and bias |
+| Wake-up from power-down | at most 20 us | 12.6 us | every corner | extracted channel and bias |
+| Analog supply, active | at most 40 uA | 26.7 uA | tt | extracted channel and bias |
+| Analog supply, power-down with clk running | at most 100 nA | 0.56 nA | fast | extracted channel and bias |
+| High-gain full scale | at least 50 fC | 69.5 fC | slow | extracted channel and bias |
+| Low-gain full scale within 1 % | at least 1.6 pC | 2.64 pC (largest tested) | slow | extracted channel and bias |
+| Phase margin, OTA loops and preamplifier in auto-zero | at least 60 deg | 71.0 deg | fast | extracted leaves (preamplifier: schematic) |
+| Bias start-up | at most 10 us | 2.94 us | slow | extracted bias and OTA |
+| Bias start-up under the column's eight OTAs | at most 10 us | 5.91 us | slow | extracted bias |
+| Model against transistors, after each one's dark frame | at most 0.5 % of FS | 0.263 % of FS | fast | model and extracted channel |
 | Model's high-gain INL over 200 currents | at most 0.3 % of HG FS | 0.063 % | slow | model |
+| OTA open-loop gain over vout 0.75 to 1.25 V | at least 77 dB | 79.2 dB | slow | extracted OTA |
 | S2 on-resistance over vout 0.75 to 1.35 V | at most 15 kOhm | 1.72 kOhm | slow | extracted core |
-| Held sample's drift over 200 us between frames | at most 1 mV | 0.049 mV | fast | schematic (S/H bench) |
+| Sample switch on-resistance over 0.75 to 1.35 V | at most 200 kOhm | 57.4 kOhm | slow | extracted S/H |
+| Held sample's drift over 200 us between frames | at most 1 mV | 0.076 mV | fast | extracted S/H |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | RTL in Icarus |
 | Routed sequencer: violations, worst slack slow, fast | 0, at least 0 ns | 0, 0.168 ns, 0.110 ns | | OpenROAD flow on sky130hd |
-| Column wake-up to a good first frame | at most 20 us | 12.63 us | tt | extracted core |
-| Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.0123 % | tt | extracted core |
-| Core DRC (KLayout deck and Magic) and LVS | zero errors, match | clean, 209 devices and 13 ports match | | layout |
-| Input noise, estimate (stretch), standard mode | at most 200 e- rms | 395 e- rms, missed | tt | extracted core |
-| Low-noise mode: input noise, estimate | at most 200 e- rms | 172 e- rms | tt | extracted core |
-| Low-noise mode: charge with the nominal unit and ratio | at most 3 % | 1.59 % | tt | extracted core |
-| Low-noise mode: charge against the standard frame, scaled by 47.5/50 | at most 2 % | 1.49 % | slow | extracted core |
-| Low-noise mode: dark frame after a frame near full scale | at most 0.1 mV at vout | 0.019 mV | slow | extracted core |
-| Reset-only load's switch over vout 0.75 to 1.35 V | at most 5 kOhm | 2.94 kOhm | slow | schematic |
+| Column wake-up to a good first frame | at most 20 us | 12.63 us | tt | extracted channels and bias |
+| Column dark channels against a lone channel | at most 0.1 % of HG FS | 0.0144 % | tt | extracted channels and bias |
+| DRC (KLayout deck and Magic) and LVS of every drawn cell | zero errors, match | clean, match | | layout |
+| Input noise, estimate (stretch), standard mode | at most 200 e- rms | 403 e- rms, missed | tt | extracted channel and bias, kT/C from the model |
+| Low-noise mode: input noise, estimate | at most 200 e- rms | 174 e- rms | tt | extracted channel and bias, kT/C from the model |
+| Low-noise mode: charge with the nominal unit and ratio | at most 3 % | 1.61 % | tt | extracted channel and bias |
+| Low-noise mode: charge against the standard frame, scaled by 47.5/50 | at most 2 % | 1.63 % | slow | extracted channel and bias |
+| Low-noise mode: dark frame after a frame near full scale | at most 0.1 mV at vout | 0.052 mV | slow | extracted channel and bias |
+| Reset-only load's switch over vout 0.75 to 1.35 V | at most 5 kOhm | 2.94 kOhm | slow | extracted loads |
 
-The last five rows are the project's own, on the low-noise mode. signoff labels the rows of the models configurations "met on the schematic" because the bias, OTA, loads and S/H have no layout; its notes name those blocks as simulated from their netlists. All three configurations end `SIGNOFF PASS`: signoff/core.toml (the drawn core), signoff/cradig.toml (the channel) and signoff/column.toml (the column). `signoff/pending`, which CI prints, holds the stretch row noise of the standard mode, and the drawn channel, which is not built yet. The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The late-window fault gave 72 testbench failures on a patched copy of the low-noise sequencer. Frame charge read 2.75 % at tt until every bank unit was sized from 7.75 to 7.64 um square, so that the S/H's slope and the ramp lag leave the conversion gain of a 125 fF unit (doc/design_notes.md). The column's dark channels read 0.17 % of FS away from the lone channel until a grounded column was drawn between clk and nb in the comparator, which cut their coupling from 1.47 fF to 0.056 fF. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
+The last five rows are the project's own, on the low-noise mode. Every configuration ends `SIGNOFF PASS`: signoff/cradig.toml (the channel), signoff/column.toml (the column), signoff/core.toml (the drawn core), signoff/channel.toml (the drawn channel and its LEF), and the leaves' own signoff/ota.toml, load.toml, sh.toml and bias.toml. `signoff/pending`, which CI prints, holds the stretch row noise of the standard mode and the CPU budget, which this run missed (below). The four planted faults are caught in the same run (3 of 3 in signoff/cradig.toml, 1 of 1 in signoff/core.toml). The S/H's two circuit faults are patches of its layout, and the late-window fault gave 72 testbench failures on a patched copy of the low-noise sequencer. The rows moved when the leaves were drawn and the channel's wiring came into the benches. Against the run on cb36745, whose benches simulated the extracted core with every other block a schematic, frame charge reads 0.54 % against 0.23 %, the model's agreement 0.263 % of FS against 0.092 %, with the high-gain frames of the model bench reading 9 to 12 mV under the transistors at col, and the whole integrator's ratio 31.86 to 31.97 against 31.95 to 32.09. The causes of the failures met on the way are in doc/design_notes.md. The blocks' shortest benches were also run once at six crossings of the supply, temperature and passive ranges (`make crossings`, doc/crossings.md, on commit df27081, with the 7.75 um unit and the schematic leaves), where every row held; with the 7.64 um unit the high-gain full scale at slow transistors, 1.7 V, -40 C and low passives reads 53.0 fC (`signoff sim tools/crossings.toml fullscale --corner ss_cold_lowrc`).
 
 Ports, operating conditions and frame timing are in doc/datasheet.md.
 
@@ -114,7 +116,7 @@ Every analog block is drawn by a short gdstk script in layout/, which reuses the
 | cradig_bias | layout/bias.py | 43.3 x 26.5 | start-up under the column's eight OTAs, at most 10 us | 3.16, 5.91, 2.66 us |
 | cradig_channel | layout/channel.py | 100.655 x 306.47 | gain ratio at tt, 31.68 to 32.32 | 31.922 |
 
-The figures are from the configurations signoff/ota.toml, load.toml, sh.toml, bias.toml and channel.toml in `bash .ci/run` on a clean clone of commit f3d927e. Each cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
+The figures are from the configurations signoff/ota.toml, load.toml, sh.toml, bias.toml and channel.toml in `bash .ci/run` on a clean clone of commit ed9ad35. Each cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS.
 
 - OTA: the input pair in common centroid (ABBA) with dummies at the north edge, where vinn's two inner gates rise on met1 straight to the pin, the folding sources and the NMOS mirror interdigitated, and the cascode-bias branches beside them.
 - Loads: 2 pF and 8 pF as four and sixteen MiM units of about 15.7 um on one vssa plate (the kit's MiM is at most 30 um a side), and the reset-only load's transmission gate and buffers in one row.
@@ -172,26 +174,29 @@ The project needs these tools on the machine: ngspice 45 with its Icarus co-simu
 
 ## Run times
 
-`bash .ci/run` on a clean clone of commit 0f6a25f took 1325 s of wall time and 110 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. signoff/cradig.toml took 892 s of wall time and 82 CPU-minutes on six cores, signoff/column.toml 1314 s and 22 CPU-minutes on its own core beside it, and signoff/core.toml 64 s and 6 CPU-minutes. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output); the second column of minutes is the run on cb36745, whose benches are the same:
+`bash .ci/run` on a clean clone of commit ed9ad35 took 1965 s of wall time and 192 CPU-minutes on 8 cores, and every configuration ended `SIGNOFF PASS`. That is over the 150 CPU-minutes we allow, and signoff/pending lists it. signoff/cradig.toml took 1646 s of wall time and 150 CPU-minutes on six cores, signoff/column.toml 1955 s and 33 CPU-minutes on its own core beside it, signoff/core.toml 94 s and 8.5 CPU-minutes, and the channel's and leaves' configurations under a minute each. CI prints the minutes of each bench's runs (tools/run_times.py, each single-threaded run's wall time from its command file to its last output). The run on f3d927e is the first with the drawn leaves and channel, and the run on 0f6a25f the last with only the core drawn:
 
-| Bench | Runs | Minutes on 0f6a25f | Minutes on cb36745 |
-|---|---|---|---|
-| transfer (18 frames at each corner) | 3 | 24.4 | 39.2 |
-| column (nine channels, 70.5 us) | 1 | 21.9 | 28.9 |
-| frame (four standard and six low-noise frames) | 3 | 17.3 | 26.1 |
-| model (block runs and 6 frames at each corner) | 3 | 9.6 | 14.6 |
-| offset (30 mismatch samples at each corner) | 90 | 8.7 | 15.5 |
-| ratio (30 mismatch samples) | 30 | 5.8 | 10.4 |
-| loop | 3 | 4.0 | 4.5 |
-| wakeup | 3 | 3.5 | 6.2 |
-| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 3.0 | 4.5 |
-| supply | 2 | 2.6 | 4.6 |
-| flow | 1 | 1.7 | 2.2 |
-| modelcurve | 3 | 1.5 | 2.4 |
-| fullscale | 1 | 1.3 | 2.3 |
-| faults (four) | 4 | 1.3 | 2.2 |
-| switch, startup, noise, sh, logic | 11 | 0.2 | 0.4 |
-| all runs | 188 | 107.0 | 164.3 |
+| Bench | Runs | Minutes on ed9ad35 | Minutes on f3d927e | Minutes on 0f6a25f |
+|---|---|---|---|---|
+| frame (four standard and six low-noise frames) | 3 | 36.5 | 33.4 | 17.3 |
+| transfer (18 frames at each corner) | 3 | 35.3 | 50.6 | 24.4 |
+| column (nine channels, 70.5 us) | 1 | 32.5 | 30.8 | 21.9 |
+| offset (30 mismatch samples at each corner) | 90 | 17.0 | 14.6 | 8.7 |
+| model (block runs and 6 frames at each corner) | 3 | 16.2 | 18.4 | 9.6 |
+| wakeup | 3 | 9.9 | 7.8 | 3.5 |
+| ratio (30 mismatch samples) | 30 | 8.8 | 11.7 | 5.8 |
+| supply | 2 | 7.0 | 5.5 | 2.6 |
+| loop | 3 | 6.3 | 5.4 | 4.0 |
+| coreratio (signoff/core.toml, 30 mismatch samples) | 30 | 4.3 | 4.0 | 3.0 |
+| fullscale | 1 | 3.5 | 2.8 | 1.3 |
+| modelcurve | 3 | 2.5 | 1.9 | 1.5 |
+| flow | 1 | 2.3 | 1.7 | 1.7 |
+| faults (four) | 4 | 2.5 | 2.0 | 1.3 |
+| the leaves' and the channel's rows | 13 | 0.6 | 1.0 | |
+| switch, startup, noise, sh, logic | 11 | 0.8 | 0.6 | 0.2 |
+| all runs | 201 | 186.2 | 192.4 | 107.0 |
+
+The drawn leaves and the channel's wiring cost about 45 % more CPU a whole-channel frame (the table under Drawn channel). Two cuts followed the run on f3d927e, with the figures they moved in doc/design_notes.md: the transfer, model and ratio frames run at reltol 5e-4 in place of 1e-4, and the OTA's cascodes and mirror have two fingers each, so the channel extracts as 225 devices in place of 237. The transfer bench fell from 50.6 to 35.3 minutes and the ratio bench from 11.7 to 8.8. The benches that neither cut touched (frame, offset, wakeup, supply, loop, coreratio and fullscale) took 15 % longer than on f3d927e, so the machine ran slower on the day of the run on ed9ad35. At the speed of the f3d927e run the benches would have taken about 162 minutes. The co-simulated benches (frame, wake-up, supply and column) can't take a looser reltol, because the Icarus shim then sees time reversals, and the offset bench's decisions can't either.
 
 The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f only in documents, and its run took 1748 s of wall time and 170 CPU-minutes, over the 150 CPU-minutes we allow; one transfer frame took 37 to 51 s of CPU alone on that day and 22 to 25 s on the day of the run on 0f6a25f. A later run on a clean clone of 055aaa0, whose measurement code was rearranged without changing a figure, took 1580 s and 126 CPU-minutes, every configuration ending `SIGNOFF PASS` with the same figures. The run on 12d676a, before the low-noise mode, took 1237 s and 127 CPU-minutes. The mode adds about 15 minutes at the speed of the cb36745 run and about 9 at that of the 0f6a25f run, nearly all in the frame bench, whose run grew from 229 to 554 us. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
 

@@ -65,7 +65,7 @@ The OTA, loads, S/H and bias are drawn by layout/ota.py, load.py, sh.py and bias
 - **Net names lost under a fault.** With the follower's p-well taps on vssa, the channel fails LVS, and its extraction then names only the labelled ports, so the model bench's drive of xchannel.vout reached no node and the fault's run stopped with no figure (CI run on f3d927e). The channel's vout lane now carries a label, and `signoff run signoff/cradig.toml --only faults` caught all three faults (model_hg_inl 0.448 % at slow, sample_switch_ron 4039 kOhm at slow, 72 testbench failures).
 - **Comparator offset at fast with a new draw.** With the drawn bias in the offset bench, the 30 mismatch samples are a new draw, and comparator_offset read -3.19 to 2.70 mV at fast against 3 mV (CI run on f3d927e), where the draw before had read -1.96 to 1.93 mV. 100 samples at fast read -2.61 to 2.13 mV (sigma 0.79 mV), so the row has little margin. Paired scratch runs of the same 30 samples, with device sizes edited in the extracted core, read -2.08 to 1.70 mV with the latch's cross-coupled NMOS at W 0.84 L 0.3 in place of W 0.42 L 0.15, -1.96 to 1.58 mV at W 1.26 L 0.45, and -1.92 to 1.57 mV with the first change and the latch's input PMOS at W 4. In another draw of 30 samples, twice the area of the cross-coupled PMOS raised sigma from 0.68 to 0.76 mV. The latch's cross-coupled NMOS (xm44, xm45) are now drawn at W 0.84 L 0.3, and the 30 samples read -1.29 to 0.96 mV at tt, -1.16 to 1.12 mV at slow and -1.62 to 0.90 mV at fast at 3 sigma (`signoff sim signoff/cradig.toml offset --corner tt,slow,fast` on commit 9540406).
 - **Channel LVS after the comparator grew.** The wider latch NMOS made the core 0.36 um taller, and the channel split vref and left a met3 spacing error, because layout/channel.py held the heights of the core's vout and vref runs as numbers. It now reads them from the core's met3 labels, and the channel's LEF is 306.47 um tall.
-- **Dark channels of a column 0.47 % of HG FS off the lone channel.** In the channel's met3 corridor nb ran between rld and smp (7.96 and 6.78 fF), pb beside latched_gain (13.1 fF), vth beside clk (18.9 fF) and col beside latched_gain (13.4 fF). In a column nb and pb are shared and loaded eight times, so the kicks of the smp and rld edges decayed slowly, and every dark channel's held sample read 2.33 mV under the lone channel's (bench column in the CI run on f5b3967, against 0.0127 % with the core alone extracted). The corridor and band A are reordered so that nb, pb, vref, vth and col have only a rail, pd or another bias line beside them, and a grounded met3 shield parts the control lines from nb. The extraction gives under 0.4 fF from any control line to nb, pb or col, and 0.35 fF from clk to vth. The channel's ratio at tt moved from 31.973 to 31.922 with the couplings (`signoff run signoff/channel.toml`), and the ratio bench of signoff/cradig.toml reads 31.922 with no mismatch.
+- **Dark channels of a column 0.47 % of HG FS off the lone channel.** In the channel's met3 corridor nb ran between rld and smp (7.96 and 6.78 fF), pb beside latched_gain (13.1 fF), vth beside clk (18.9 fF) and col beside latched_gain (13.4 fF). In a column nb and pb are shared and loaded eight times, so the kicks of the smp and rld edges decayed slowly, and every dark channel's held sample read 2.33 mV under the lone channel's (bench column in the CI run on f5b3967, against 0.0127 % with the core alone extracted). The corridor and band A are reordered so that nb, pb, vref, vth and col have only a rail, pd or another bias line beside them, and a grounded met3 shield parts the control lines from nb. The extraction gives under 0.4 fF from any control line to nb, pb or col, and 0.35 fF from clk to vth. The channel's ratio at tt moved from 31.973 to 31.922 with the couplings (`signoff run signoff/channel.toml`), and the ratio bench of signoff/cradig.toml reads 31.922 with no mismatch. The column's dark channels read 0.0144 % of HG FS from the lone channel (CI run on ed9ad35).
 - **OTA fingers.** The OTA's cascodes (xm5, xm6, xm11, xm12) and its 1:1 mirror (xm9, xm10) went from four fingers to two, with W and L unchanged, so the OTA extracts as 50 devices and the channel as 225 in place of 237. The tail and folding sources keep one finger per bias unit, because the kit picks its model by finger width: at two fingers the tail current rose 18 % at tt and 40 % at slow, the folding current fell 32 and 38 %, and at slow the output branch lost its current. The open-loop gain reads 80.57, 79.22 and 80.28 dB at tt, slow and fast against 79.95, 78.49 and 79.78, and the channel's ratio 31.973 at tt (`signoff run signoff/ota.toml` and `signoff/channel.toml`).
 - **Latch-up reach in the OTA.** The 16 um band of cascodes had taps only at its foot, and the one-row mirror and folding rows had them only at their ends, so Magic flagged devices more than 15 um from a tap (LU.2, LU.3). The tall band now has taps at both ends joined on met1, and the mirror and folding rows a tap in the middle.
 
@@ -137,6 +137,7 @@ The drawn leaves and the channel's wiring raised CI to 198 CPU-minutes on a clea
 - **Not for the offset bench.** At reltol 5e-4, 11 of the 30 samples at fast printed no offset, because a strobe left cmp off its rails or the bracket was lost.
 - **Device bypass.** `.option bypass=1` took 20 % less CPU on one transfer frame, but moved the held sample by 4.5 mV. Gear integration took 14 % more. Neither is used.
 - **OTA fingers.** Twelve fewer extracted devices in every channel (above).
+- **Result.** `bash .ci/run` on a clean clone of ed9ad35 took 1965 s of wall time and 192 CPU-minutes, and every configuration ended SIGNOFF PASS. The transfer bench took 35.3 minutes against 50.6 on f3d927e and the ratio bench 8.8 against 11.7, while the benches that no cut touched took 15 % longer, so the machine was slower that day. The budget is missed as measured, and signoff/pending lists it.
 
 ## Absolute gain
 
