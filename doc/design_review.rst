@@ -216,7 +216,8 @@ Review of the low-noise mode, the drawn channel and the CPU budget
 
 The plans for a low-noise mode, for drawing the rest of the channel and for the CPU budget
 were read against the landed netlists, benches and run records. R24 was closed by the cuts of
-the CPU budget, and R21 and R22 by the low-noise mode and its frame bench. R23 and R25 were
+the CPU budget, which the drawn channel now exceeds again, and R21 and R22 by the low-noise
+mode and its frame bench. R23 and R25 were
 closed by drawing the S/H and the channel.
 
 .. list-table::
@@ -269,8 +270,9 @@ closed by drawing the S/H and the channel.
        figures of the run before it (doc/design_notes.md).
      - ``bash .ci/run`` on a clean clone of 12d676a: 1237 s of wall time and 127 CPU-minutes.
        With the low-noise mode, 170 CPU-minutes on cb36745, on a day when the machine ran
-       slower, and 110 CPU-minutes on 0f6a25f, which differs from it only in documents. Each
-       bench's minutes of both runs are in the README.
+       slower, and 110 CPU-minutes on 0f6a25f, which differs from it only in documents. With
+       the drawn leaves and channel, 192 CPU-minutes on ed9ad35 after the reltol and OTA cuts,
+       over the budget and listed in signoff/pending. Each bench's minutes are in the README.
    * - R25
      - serious
      - The channel's own configuration takes netlist/cradig_channel.spice as its LVS
@@ -281,6 +283,7 @@ closed by drawing the S/H and the channel.
        channel itself, chosen by measurement.
      - signoff/cradig.toml and signoff/column.toml list the extracted channel, which every
        bench that places a channel simulates. signoff/channel.toml's LVS matches the channel
-       netlist, and its ratio reads 31.972 at tt, as does the ratio bench of
+       netlist, and its ratio reads 31.922 at tt, as does the ratio bench of
        signoff/cradig.toml with no mismatch (``signoff sim signoff/cradig.toml ratio --corner
-       tt --samples 0``), whose 30 samples span 31.916 to 32.027 at 3 sigma.
+       tt --samples 0``), whose 30 samples span 31.861 to 31.974 at 3 sigma (``bash .ci/run``
+       on ed9ad35).
