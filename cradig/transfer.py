@@ -91,9 +91,9 @@ vlight light 0 {light_na}
 xdut iin vref vth col latched_gain clk rst rld az win smp pd vdda 0 cradig
 xphotodiode iin 0 light photodiode
 * Four times the default truncation tolerance: a sixth less CPU than twice, samples within 26 uV.
-* reltol 5e-4 in place of the configuration's 1e-4 takes about a third less CPU and moves held
-* samples by under 50 uV, which the flat-field frames take out. The co-simulated benches can't
-* follow, because the Icarus shim then sees time reversals.
+* reltol 5e-4 in place of the configuration's 1e-4 takes about a third less CPU and moved held
+* samples by under 50 uV at tt and slow. The co-simulated benches can't follow, because the
+* Icarus shim then sees time reversals.
 .option trtol=28 reltol=5e-4
 .control
 set wr_singlescale

@@ -290,23 +290,23 @@ def draw(lib):
     return cell
 
 
+def _core_labels(core_cell, south):
+    """The core's met3 labels on its south edge (south) or inside it, as (net, (x, y))."""
+    return [(label.text, label.origin) for label in core_cell.labels
+            if (label.layer, label.texttype) == LABEL[MET3] and (label.origin[1] < 1.0) == south]
+
+
 def _core_ports(core_cell):
     """The core's south-edge ports on met3: {net: (x, y)} in the core's coordinates."""
-    return {label.text: label.origin for label in core_cell.labels
-            if label.layer == LABEL[MET3][0] and label.texttype == LABEL[MET3][1] and label.origin[1] < 1.0}
+    return dict(_core_labels(core_cell, south=True))
 
 
 def _core_runs(core_cell):
     """Heights of the core's met3 runs of vout and vref, {net: y} in the core's coordinates."""
-    found = {}
-    for label in core_cell.labels:
-        if label.text in ("vout", "vref") and (label.layer, label.texttype) == LABEL[MET3] and label.origin[1] > 1.0:
-            if label.text in found:
-                raise ValueError(f"the core has two met3 labels of {label.text} above its edge")
-            found[label.text] = label.origin[1]
-    if set(found) != {"vout", "vref"}:
-        raise ValueError(f"the core's met3 labels of vout and vref are missing, found {sorted(found)}")
-    return found
+    found = [(net, y) for net, (_, y) in _core_labels(core_cell, south=False) if net in ("vout", "vref")]
+    if sorted(net for net, _ in found) != ["vout", "vref"]:
+        raise ValueError(f"the core needs one met3 label each of vout and vref inside it, found {sorted(found)}")
+    return dict(found)
 
 
 def pins(cell):
