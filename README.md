@@ -147,7 +147,7 @@ The core is drawn by layout/core.py with gdstk and is 100.7 x 158.7 um. The bank
 
 ## Model
 
-model/cradig_model.py follows the integrator's equations: finite OTA gain against vout and the ramp lag, the gain switch with charge conserved over the measured bank and the switch's own charge, MiM mismatch, the comparator's offset, delay and falling-edge strobes while win is high, leakage into vg and the hold, the S/H transfer, and the shot and kT/C terms, in both modes. Its parameters come from block simulations that its bench runs at the corner, on the same netlists as every other bench (the extracted core included). The bench `model` then runs six whole-channel frames of its own, a dark frame and two currents at each gain, and compares the two transfer curves after each has subtracted its own dark frame. They agree within 0.222 % of FS at tt, 0.195 % at slow and 0.263 % at fast (CI run above), against 0.5 %. The bench `modelcurve` runs only the block simulations and the model's own curves over 200 currents, and row model_hg_inl holds the model's high-gain INL to 0.3 %. Longer records are make targets: `make model-curve` (doc/model_transfer.md and doc/model_lownoise.md), `make model-ratio` (1000 mismatch draws, doc/model_ratio.md) and `make model-inl` (INL against integration time checked against the reference's Eq. 18, doc/model_inl.md).
+model/cradig_model.py follows the integrator's equations: finite OTA gain against vout and the ramp lag, the gain switch with charge conserved over the measured bank and the switch's own charge, MiM mismatch, the comparator's offset, delay and falling-edge strobes while win is high, leakage into vg and the hold, the S/H transfer, and the shot and kT/C terms, in both modes. Its parameters come from block simulations that its bench runs at the corner, on the same netlists as every other bench (the extracted core included). The bench `model` then runs six whole-channel frames of its own, a dark frame and two currents at each gain, and compares the two transfer curves after each has subtracted its own dark frame. They agree within 0.222 % of FS at tt, 0.195 % at slow and 0.263 % at fast (CI run above, the extracted channel and bias), against 0.5 %. The bench `modelcurve` runs only the block simulations and the model's own curves over 200 currents, and row model_hg_inl holds the model's high-gain INL to 0.3 %. Longer records are make targets: `make model-curve` (doc/model_transfer.md and doc/model_lownoise.md), `make model-ratio` (1000 mismatch draws, doc/model_ratio.md) and `make model-inl` (INL against integration time checked against the reference's Eq. 18, doc/model_inl.md).
 
 ## Sequencer
 

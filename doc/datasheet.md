@@ -90,9 +90,9 @@ The charge of a frame is Q = (V - V_dark,g) G_g N_g, with N_g = 1 or 32 by the g
 
 ![Transfer at each corner](transfer_corners.png)
 
-The plot shows the held sample and the transfer error against total input current at tt, slow and fast, from the transfer bench of the CI run named under Results (schematic with the extracted core). Each error is taken against the point's photocharge after the dark frame and flat-field gain of its gain, in % of the full scale of the gain in use. The 1 % lines are the specification's limit. The points at about 1.3 nA end just below the threshold, cross after the window closes, and cross at the last strobe of the window.
+The plot shows the held sample and the transfer error against total input current at tt, slow and fast, from the transfer bench of the CI run named under Results (extracted channel and bias). Each error is taken against the point's photocharge after the dark frame and flat-field gain of its gain, in % of the full scale of the gain in use. The 1 % lines are the specification's limit. The points at about 1.3 nA end just below the threshold, cross after the window closes, and cross at the last strobe of the window.
 
-The Python model (model/cradig_model.py) carries the same curve over 200 currents at each corner from parameters that its bench simulates at that corner (doc/model_transfer.md). The model and the transistors' frames agree within 0.263 % of FS at every corner (the CI run named under Results, row model_agreement). The model also carries the low-noise mode (doc/model_lownoise.md).
+The Python model (model/cradig_model.py) carries the same curve over 200 currents at each corner from parameters that its bench simulates at that corner (doc/model_transfer.md). The model and the extracted channel's frames agree within 0.263 % of FS at every corner (the CI run named under Results, row model_agreement). The model also carries the low-noise mode (doc/model_lownoise.md).
 
 ## Gain switch in a frame
 
