@@ -196,7 +196,7 @@ The project needs these tools on the machine: ngspice 45 with its Icarus co-simu
 | switch, startup, noise, sh, logic | 11 | 0.8 | 0.6 | 0.2 |
 | all runs | 201 | 186.2 | 192.4 | 107.0 |
 
-The drawn leaves and the channel's wiring cost about 45 % more CPU a whole-channel frame (the table under Drawn channel). Two cuts followed the run on f3d927e, with the figures they moved in doc/design_notes.md: the transfer, model and ratio frames run at reltol 5e-4 in place of 1e-4, and the OTA's cascodes and mirror have two fingers each, so the channel extracts as 225 devices in place of 237. The transfer bench fell from 50.6 to 35.3 minutes and the ratio bench from 11.7 to 8.8. The benches that neither cut touched (frame, offset, wakeup, supply, loop, coreratio and fullscale) took 15 % longer than on f3d927e, so the machine ran slower on the day of the run on ed9ad35. At the speed of the f3d927e run the benches would have taken about 162 minutes. Runs on clean clones of 5c39116, which differs from ed9ad35 only in documents, and of 56948e0, whose channel script reads the core's labels through one helper and draws the same GDS and LEF, took 1918 s and 191 CPU-minutes and 1815 s and 176 CPU-minutes, and every figure came out the same. The co-simulated benches (frame, wake-up, supply and column) can't take a looser reltol, because the Icarus shim then sees time reversals, and the offset bench's decisions can't either.
+The drawn leaves and the channel's wiring cost about 45 % more CPU a whole-channel frame (the table under Drawn channel). Two cuts followed the run on f3d927e, with the figures they moved in doc/design_notes.md: the transfer, model and ratio frames run at reltol 5e-4 in place of 1e-4, and the OTA's cascodes and mirror have two fingers each, so the channel extracts as 225 devices in place of 237. The transfer bench fell from 50.6 to 35.3 minutes and the ratio bench from 11.7 to 8.8. The benches that neither cut touched (frame, offset, wakeup, supply, loop, coreratio and fullscale) took 15 % longer than on f3d927e, so the machine ran slower on the day of the run on ed9ad35. At the speed of the f3d927e run the benches would have taken about 162 minutes. Runs on clean clones of 5c39116, which differs from ed9ad35 only in documents, and of 56948e0, whose channel script reads the core's labels through one helper and draws the same GDS and LEF, took 1918 s and 191 CPU-minutes and 1815 s and 176 CPU-minutes, and every figure came out the same. A run on a clean clone of 8ecd5b4, which differs from 56948e0 only in documents, took 2459 s of wall time and 231 CPU-minutes (224.5 minutes of bench runs, among them frame 51.2, transfer 48.1 and column 40.8), every configuration ended `SIGNOFF PASS` with the four faults caught, and the datasheet's results made again from its reports came out the same as from the run on ed9ad35. The co-simulated benches (frame, wake-up, supply and column) can't take a looser reltol, because the Icarus shim then sees time reversals, and the offset bench's decisions can't either.
 
 The machine's speed varies from day to day. Commit cb36745 differs from 0f6a25f only in documents, and its run took 1748 s of wall time and 170 CPU-minutes, over the 150 CPU-minutes we allow; one transfer frame took 37 to 51 s of CPU alone on that day and 22 to 25 s on the day of the run on 0f6a25f. A later run on a clean clone of 055aaa0, whose measurement code was rearranged without changing a figure, took 1580 s and 126 CPU-minutes, every configuration ending `SIGNOFF PASS` with the same figures. The run on 12d676a, before the low-noise mode, took 1237 s and 127 CPU-minutes. The mode adds about 15 minutes at the speed of the cb36745 run and about 9 at that of the 0f6a25f run, nearly all in the frame bench, whose run grew from 229 to 554 us. The cuts made with the mode are in doc/design_notes.md with the figures they moved: the transfer, model and ratio frames take four times the default truncation tolerance (about a sixth less CPU), the wake-up bench runs two frames after ready instead of three, and the loop bench keeps only the standard mode's loops. The co-simulated benches keep xtrtol=14, because 20 and 28 stop the frame bench with time-reversal errors in the Icarus shim.
 
